@@ -1,0 +1,77 @@
+* macro fixture: supply, pins through their source impedances, reference, loads
+* needs the params launch and clock_phase
+.include ../spice/twill_ladder.sp
+.include ../spice/clock_tree.sp
+.include ../spice/input_flop.sp
+.include ../spice/encoder.sp
+.include ../spice/retime_flop.sp
+.include ../spice/carry_hold.sp
+.include ../spice/core.sp
+
+.option warn=1 maxwarns=50
+* the PDK's MOS models report their SOA limits only with this switch
+.param SWSOA=1
+
+* supply
+vcc vcc 0 {vdd}
+
+* data pins: 100 ohm sources, 20 ps edges, L1 levels
+vd5p_dc d5p_dc 0 {vdd}
+vd5n_dc d5n_dc 0 {vdd}
+vd4p_dc d4p_dc 0 {vdd}
+vd4n_dc d4n_dc 0 {vdd}
+vd3p_dc d3p_dc 0 {vdd}
+vd3n_dc d3n_dc 0 {vdd}
+vd2p_dc d2p_dc 0 {vdd}
+vd2n_dc d2n_dc 0 {vdd}
+vd1p_dc d1p_dc 0 {vdd}
+vd1n_dc d1n_dc 0 {vdd}
+vd0p_dc d0p_dc 0 {vdd}
+vd0n_dc d0n_dc 0 {vdd}
+rd5p d5p_src d5p 100
+rd5n d5n_src d5n 100
+rd4p d4p_src d4p 100
+rd4n d4n_src d4n 100
+rd3p d3p_src d3p 100
+rd3n d3n_src d3n 100
+rd2p d2p_src d2p 100
+rd2n d2n_src d2n 100
+rd1p d1p_src d1p 100
+rd1n d1n_src d1n 100
+rd0p d0p_src d0p 100
+rd0n d0n_src d0n 100
+
+* 10 GHz clock from a 50 ohm source into the on-chip 50 ohm terminations
+vckp ckp_src 0 sin({vdd-0.3} 0.3 10g {launch+clock_phase} 0)
+vckn ckn_src 0 sin({vdd-0.3} -0.3 10g {launch+clock_phase} 0)
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* reference current, 1 Mohm and 1 pF source
+iref 0 iref 200u
+rref iref 0 1meg
+cref iref 0 1p
+
+* pin codes 3 in every column
+vpin_high pin_high 0 {vdig}
+rp00 pin_high p00 1k
+rp01 pin_high p01 1k
+rp02 0 p02 1k
+rp10 pin_high p10 1k
+rp11 pin_high p11 1k
+rp12 0 p12 1k
+rp20 pin_high p20 1k
+rp21 pin_high p21 1k
+rp22 0 p22 1k
+rp30 pin_high p30 1k
+rp31 pin_high p31 1k
+rp32 0 p32 1k
+
+* loads: 50 ohm to VCC and 100 fF of pad on each side
+rloadp outp vcc 50
+rloadn outn vcc 50
+cpadp outp 0 100f
+cpadn outn 0 100f
+
+xdut d5p d5n d4p d4n d3p d3n d2p d2n d1p d1n d0p d0n ckp ckn iref p00 p01 p02 p10 p11 p12 p20 p21 p22 p30 p31 p32 outp outn vcc 0 twill_ladder
+

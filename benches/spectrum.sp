@@ -1,0 +1,21 @@
+twill-ladder spectrum: 128-sample sine in bin 29 at 10 GSa/s
+.include fixture.inc
+.include spectrum_stimulus.inc
+
+.param period=100p launch=1n tstop=15.7n
+* rising CKP-CKN crossing this long after each data launch at the pins
+.param clock_phase=50p
+
+.save v(outp) v(outn)
+.tran 5p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(outp) - v(outn)
+wrdata spectrum.txt vdiff
+* batch mode would run the dot analysis a second time after this block
+quit
+.endc
+.end

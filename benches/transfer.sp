@@ -1,0 +1,23 @@
+twill-ladder transfer: the whole macro at 10 GSa/s
+.include fixture.inc
+.include transfer_stimulus.inc
+
+.param period=100p launch=1n tstop=21.8n
+* rising CKP-CKN crossing this long after each data launch at the pins
+.param clock_phase=50p
+
+.save v(outp) v(outn) i(vcc)
+.tran 5p {tstop}
+.meas tran supply_current avg i(vcc) from=1n to=21.8n
+.meas tran power_mw param='-1000*vdd*supply_current'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(outp) - v(outn)
+wrdata transfer.txt vdiff
+* batch mode would run the dot analysis a second time after this block
+quit
+.endc
+.end

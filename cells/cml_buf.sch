@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cml_buf: drawn by scripts/draw_schematic.py from cells/cml_buf.net} 0 -200 0 0 0.4 0.4 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=ap}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=an}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=yp}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=yn}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=vcc}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1_0 sig_type=std_logic lab=yn}
+C {lab_pin.sym} -20 0 0 1 {name=l1_1 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 20 30 0 0 {name=l1_2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l1_3 sig_type=std_logic lab=vss}
+T {1.6 mA peak, under the 3 mA stripe limit} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 -30 0 0 {name=l2_0 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 400 0 0 1 {name=l2_1 sig_type=std_logic lab=an}
+C {lab_pin.sym} 440 30 0 0 {name=l2_2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 440 0 0 0 {name=l2_3 sig_type=std_logic lab=vss}
+T {matches XQ1} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=16}
+C {lab_pin.sym} 860 -30 0 0 {name=l3_0 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 820 0 0 1 {name=l3_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 860 30 0 0 {name=l3_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 0 0 0 {name=l3_3 sig_type=std_logic lab=vss}
+T {1.6 mA tail for a fan-out of 9} 880 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R3 model=rppd spiceprefix=X w=3u l=2.27u m=1 b=0 body=vss}
+C {lab_pin.sym} 1260 -30 0 0 {name=l4_0 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1260 30 0 0 {name=l4_1 sig_type=std_logic lab=foot}
+T {220 ohm keeps the tail drain under the 1.6 V drain-bulk limit} 1300 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R1 model=rppd spiceprefix=X w=1.6u l=0.75u m=1 b=0 body=vss}
+C {lab_pin.sym} 1680 -30 0 0 {name=l5_0 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1680 30 0 0 {name=l5_1 sig_type=std_logic lab=yp}
+T {166 ohm, 4% under the gates because the tail at its high drain carries 4% more} 1720 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=R2 model=rppd spiceprefix=X w=1.6u l=0.75u m=1 b=0 body=vss}
+C {lab_pin.sym} 2100 -30 0 0 {name=l6_0 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2100 30 0 0 {name=l6_1 sig_type=std_logic lab=yn}
+T {matches XR1} 2140 45 0 0 0.2 0.2 {}

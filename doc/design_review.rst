@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand arithmetic on the PDK's model files.
+No circuit was simulated in the review. A second set of cases was later found by reading the plan and the
+specification side by side. Each case stays in the table below with the run or test that covers it, or the later
+build that owes one.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two followers in a row on D3..D0 put the mux lower-pair emitters below ground at slow_cold, so no mux or
+       thermometer gate could steer.
+     - high
+     - Two levels only. The input flop's one follower pair feeds the mux selects, D5 enters the gates at the
+       collector level and D4 one follower down.
+     - ``transfer`` at tt (code_errors) and the ``encoder`` bench at slow_cold (tail_drain_min_v, own row
+       ``encoder_headroom``).
+   * - 2
+     - The first mismatch budget let a third of the samples miss 0.5 LSB of INL, because the HBT area draw is one
+       10 % factor for each instance and also scales the emitter resistance.
+     - high
+     - Unit sigma at most 1.0 % and column sigma at most 0.6 % at fast_cold. Tails of four or more degenerated
+       instances at about 200 mV, column references of 16 or more, segments at about 300 mV.
+     - The ``inl`` and ``dnl`` rows, 20 samples at four corners, and a mismatch run of one tail and one column
+       reference in the design notes.
+   * - 3
+     - Searched from bin 0, the SFDR of an ideal converter read 35.4 dBc, because the ideal sequence has a DC term.
+     - high
+     - Spurs are searched in bins 1 to 64, and the ideal held sequence is measured the same way (45.7 dBc).
+     - ``tests/test_sfdr.py``: the ideal held sequence, and the same sequence with a DC offset.
+   * - 4
+     - Switch bases one Vbe below VCC put the switches above the PDK's vce_max of 1.6 V.
+     - medium
+     - A pre-driver with rppd loads and a common-mode rppd sets the switch bases at VCC - 0.6 V and VCC - 0.9 V.
+     - SOA warnings counted in every bench (own ``soa_*`` rows), and ``linearity`` printing vce_max_switch.
+   * - 5
+     - LV NMOS tails and sinks one Vbe below VCC saw 1.75 V at fast_cold, above their 1.6 V limit.
+     - high
+     - Every CML tail and follower sink is an hv NMOS.
+     - SOA warnings counted in every bench at every corner.
+   * - 6
+     - A slave latch clocked in phase with its master is caught on a weight-8 bit but can escape on a weight-1 bit.
+     - medium
+     - The planted fault goes on the column 1 b3 retiming flop.
+     - Owed: the fault entry, which is not planted yet (listed in signoff/pending).
+   * - 7
+     - A layout fault was assigned to LVS in a configuration of kind models, which runs no LVS.
+     - high
+     - The drawn core gets its own configuration of kind analog, which carries the layout fault.
+     - Owed: the drawn core and signoff/core.toml (listed in signoff/pending).
+   * - 8
+     - The deepest ladder node was budgeted at slow_cold, but it is n0 at slow_hot with every pin at 7.
+     - medium
+     - The pre-driver level keeps the on switch's base-collector voltage within +0.31 V there.
+     - ``slopes`` prints ladder_min_v and vbc_on_max at every corner.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pattern of 1 LSB steps hides slow settling that a PAM-4 full-scale step would show as a wrong code.
+     - high
+     - The transfer pattern adds 0 to 63 and 63 to 0 steps after long runs, single-sample full-scale pulses of both
+       polarities and every transition between the four PAM-4 levels.
+     - ``transfer`` (code_errors), pattern made by ``scripts/patterns.py``.
+   * - 2
+     - With no data-to-clock timing at the pins, a bench can pick the one phase that works.
+     - high
+     - Setup and hold at the D pins are stated against the CKP/CKN crossing, one window for every corner, and the
+       transfer bench launches data at both ends of it.
+     - ``transfer`` (see the README's timing table).
+   * - 3
+     - The order of the column codes in the 12-bit SPI word was not defined, so a register and its bench could
+       agree on the mirrored order.
+     - medium
+     - The word is {P3, P2, P1, P0} with P3[2] shifted in first. The logic bench must send four unequal codes.
+     - Owed: twill_cfg and its bench (listed in signoff/pending).
+   * - 4
+     - A model that scales nominal currents by the ideal (5 + P)/8 passes its INL row at equal currents and is
+       0.4 LSB off for a programmed transfer.
+     - medium
+     - The model takes its unit currents from block simulations at each pin code and is compared also at pin codes
+       7,0,0,0 and 0,7,3,5.
+     - Owed: the model and its bench (listed in signoff/pending).

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Write the code sequences of the transfer and spectrum benches."""
+import argparse
+import math
+from pathlib import Path
+
+FULL = 63
+# every ordered pair of PAM-4 levels appears once as a neighbour pair
+PAM4_TOUR = (0, 21, 0, 42, 0, 63, 21, 42, 21, 63, 42, 63, 0)
+
+
+def transfer_codes():
+    codes = [0] * 8 + [FULL] * 6
+
+    # ramps through every code and column boundary
+    codes += list(range(FULL + 1)) + list(range(FULL, -1, -1))
+
+    # full-scale steps after long runs
+    codes += [0] * 6 + [FULL] * 6 + [0] * 6
+
+    # single-sample pulses
+    codes += [0, 0, 0, FULL, 0, 0, 0] + [FULL, FULL, FULL, 0, FULL, FULL, FULL]
+
+    # PAM-4 level changes
+    for level in PAM4_TOUR:
+        codes += [level] * 2
+
+    # mid-scale padding for the output latency
+    return codes + [31] * 4
+
+
+def spectrum_codes():
+    return [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * 29 * n / 128) + 0.5) for n in range(128)]
+
+
+def write(path, codes):
+    path.write_text("# written by scripts/patterns.py\n" + "".join(f"{code}\n" for code in codes))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent.parent / "benches")
+    args = parser.parse_args()
+
+    transfer, spectrum = transfer_codes(), spectrum_codes()
+    write(args.out / "transfer.codes", transfer)
+    write(args.out / "spectrum.codes", spectrum)
+    print(f"transfer_samples = {len(transfer)}")
+    print(f"spectrum_samples = {len(spectrum)}")
+
+
+if __name__ == "__main__":
+    main()

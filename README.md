@@ -1,0 +1,62 @@
+# twill-ladder
+
+twill-ladder is a 6-bit, 10 GSa/s differential current-steering DAC macro on IHP SG13G2 for the PAM-4 transmitter
+of an optical link. It drives at least 0.7 Vppd into 50 ohm per side, and its DC transfer is piecewise linear and
+programmable, so the driver can pre-distort a nonlinear modulator.
+
+Four columns of npn13G2 switch pairs fill from left to right. The two MSBs select the active column, which takes the
+four LSBs, while the columns to its left are full and those to its right are off. Each column has its own unit
+current I_k, set by a 3-bit pin code P_k to I_nom (5 + P_k)/8, so each quarter of the code range has its own slope.
+All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the output node is back-terminated by the
+50 ohm load alone. With equal currents the macro is an ordinary linear DAC.
+
+## Block diagram
+
+```
+ D5..D0 (CML) ─► 6 input flops ─► column encoder ─► 19 retiming flops ─► EF + pre-driver ─► 5 switch quads ─► R-2R ladders ─► OUTP/OUTN
+                  (clocked)       3 gates, 16 muxes    (clocked)          VCC-0.6 / VCC-0.9 V   20 pairs          2R = 50 ohm     50 ohm to VCC
+ CKP/CKN ─► clock receiver ─► root buffer ─► 4 leaf buffers ──┴──────────────────┘
+ IREF ─► bias: master, 4 x 8 segments (pins P0..P3) ─► hv PMOS x6 ─► column references ─► column tails
+                          └─► CML tail bias (vbn)
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VCC, VSS | supply | 2.375 to 2.625 V, 0 V | one analog supply |
+| D5P/D5N .. D0P/D0N | in | CML, high VCC, low VCC - 0.3 V | 10 Gb/s, captured on the rising CKP - CKN crossing |
+| CKP, CKN | in | CML, 300 mV per side | 10 GHz, 50 ohm to VCC on chip |
+| IREF | in | about 1.2 V | 200 uA sunk from an external reference |
+| P0..P3[2:0] | in | 1.2 V CMOS | static, I_k = I_nom (5 + P_k)/8, nominal code 3 |
+| OUTP, OUTN | out | VCC - 0.05 to VCC - 0.91 V | each into 50 ohm to VCC |
+
+TIMING_TABLE
+
+## Building and testing
+
+The project needs ngspice 45, xschem, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
+`signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+
+```
+make            # draw the leaf schematics and netlist them with xschem into build/
+make check      # the tests: pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs what it needs and runs `make check`. While designing, one bench at one corner runs with
+`signoff sim signoff/twill_ladder.toml BENCH --corner tt`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells: device lists (`.net`) and the xschem schematics drawn from them |
+| spice/ | hand-written SPICE above the leaves, up to the top cell `twill_ladder` |
+| benches/ | ngspice testbenches and their stimulus |
+| scripts/ | measurement code and generators |
+| tests/ | pytest tests of the scripts |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design review and design notes |
