@@ -24,7 +24,7 @@ build/%.spice: cells/%.sch
 stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc
 
 benches/transfer_stimulus.inc: benches/transfer.codes scripts/stimulus.py
-	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12
+	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
 
 benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --samples 150

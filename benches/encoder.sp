@@ -1,6 +1,8 @@
 encoder block at 10 GSa/s, all 64 codes
 .include ../spice/encoder.sp
 .option warn=1 maxwarns=50
+* the PDK's MOS models report their SOA limits only with this switch
+.param SWSOA=1
 
 Vcc vcc 0 {vdd}
 

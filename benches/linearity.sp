@@ -2,6 +2,8 @@ twill-ladder linearity: bias, pre-drivers and core at the 64 static codes, every
 .include ../spice/core.sp
 
 .option warn=1 maxwarns=50
+* the PDK's MOS models report their SOA limits only with this switch
+.param SWSOA=1
 
 * supply
 vcc vcc 0 {vdd}
@@ -192,6 +194,9 @@ cpadp outp 0 100f
 cpadn outn 0 100f
 
 .control
+op
+echo operating point solved
+
 * Steps are swept in tenths and read at the whole numbers. The inputs move to the next
 * step over the first half, so each point starts near the last one's solution.
 dc vstep 0 63.05 0.1

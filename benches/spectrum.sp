@@ -3,8 +3,8 @@ twill-ladder spectrum: 128-sample sine in bin 29 at 10 GSa/s
 .include spectrum_stimulus.inc
 
 .param period=100p launch=1n tstop=15.7n
-* rising CKP-CKN crossing this long after each data launch at the pins
-.param clock_phase=50p
+* each code changes 60 ps after the rising CKP-CKN crossing, inside the pins' setup and hold window
+.param clock_phase=40p
 
 .save v(outp) v(outn)
 .tran 5p {tstop}

@@ -2,13 +2,14 @@ twill-ladder transfer: the whole macro at 10 GSa/s
 .include fixture.inc
 .include transfer_stimulus.inc
 
-.param period=100p launch=1n tstop=21.8n
-* rising CKP-CKN crossing this long after each data launch at the pins
-.param clock_phase=50p
+.param period=100p launch=1n tstop=14.7n
+* each code is valid at the pins from the rising CKP-CKN crossing to 60 ps after it, its complement
+* fills the rest of the period, so setup (0 ps) and hold (60 ps) are both at their limits
+.param clock_phase=0p
 
 .save v(outp) v(outn) i(vcc)
 .tran 5p {tstop}
-.meas tran supply_current avg i(vcc) from=1n to=21.8n
+.meas tran supply_current avg i(vcc) from=1n to=14.7n
 .meas tran power_mw param='-1000*vdd*supply_current'
 
 .control

@@ -20,3 +20,70 @@ allows 3.0 V drain to source but only 1.6 V drain to bulk, and with the bulk on 
 same. We keep the PDK's limit as it stands. Each hv NMOS whose drain would pass 1.5 V now has an rppd drop
 resistor between it and the emitter node, so the sink current is unchanged and its drain stays under 1.5 V at
 fast_cold.
+
+Collector of an L2-driven pair above vce_max
+--------------------------------------------
+
+In ``cml_or``, ``cml_and`` and ``clk_buf`` a pair device driven at L2 with its collector on a load sits at
+about 1.8 V of Vce, over the npn13G2 vce_max of 1.6 V. The first clock-tree run printed SOA warnings for it. The
+branch that goes straight to the output now passes through a cascode npn with its base on VCC, and the clock tree
+runs without warnings since.
+
+Swing spread of the CML loads
+-----------------------------
+
+rppd sheet resistance moves by 10 % over the corners, which alone would push the 0.3 V swing out of the 250 to
+300 mV window. The loads are narrow and short (for example ``w=1u l=0.8u``, 277 ohm at 1 mA), so about a quarter
+of each load is contact resistance with no corner spread. The static swing of every cell is 252 to 288 mV per
+side at all four corners (schematic, scratch runs of each cell).
+
+Ladder units and switch size
+----------------------------
+
+The ladder shunts carry up to 13.6 mA with every pin at 7, and the PDK rates rsil at 2 mA per um of width, so a
+``w=2u`` unit would be overloaded. The units are ``w=8u l=27.3u`` (24.97 ohm at tt). With Nx=2 switches the off
+switch reached 1.54 V of Vce at slow_cold, over the 1.5 V budget. The switches are Nx=4, which gives 1.48 V.
+
+Column current mismatch from the PMOS mirror
+--------------------------------------------
+
+A first mismatch run gave 0.71 to 0.77 % of column current sigma at fast_cold, over the 0.6 % budget. The PDK's
+3 nm length mismatch is not scaled by area, so each hv PMOS at ``l=1u`` adds 0.3 %. Each PMOS now has its own
+1.5 kohm rppd source resistor. A 60-seed scratch run at fast_cold then gave 0.63 % for one tail (budget 1.0 %)
+and 0.51 % for a column (budget 0.6 %).
+
+Batch mode ran the transient twice
+----------------------------------
+
+A deck with a ``.tran`` line and a ``.control`` block that calls ``run`` simulates twice under ``ngspice -b``:
+the control block runs first, then batch mode runs the dot analysis. The transfer and spectrum decks end their
+control block with ``quit``.
+
+Transient time of the whole macro
+---------------------------------
+
+The first whole-circuit transient with a 1 ps step and ``reltol=1e-4`` had not reached 21.8 ns after 40 minutes.
+Short scratch runs at tt (1.25 to 2.05 ns) gave about 30 s of CPU for each nanosecond of switching at a 5 ps
+step limit and the default reltol, twice that at ``reltol=1e-4``, and a failed operating point with KLU. The
+benches use a 5 ps step limit and the default reltol with Gear integration. The operating point alone takes
+1 to 2 minutes.
+
+Clock ripple at the output
+--------------------------
+
+The first transfer run at tt converted two codes wrongly: the single-sample full-scale pulses read 64 and -1.
+The output carried a ripple of about 1.7 LSB at the clock rate. The retiming latches' outputs move by up to
+160 mV at each clock edge, their followers pass that on, and the pre-driver tail drain follows. The tail's drain
+capacitance then modulates the pre-driver current, so the common mode of the switch bases moved by 30 to 60 mV.
+Each switch emitter followed and charged its tail capacitance through the on switch. A 0.9 pF MIM capacitor from
+each pre-driver's common-mode node to VCC halves the output ripple (scratch run at tt, 1.9 to 2.6 ns) and holds
+the switch-base common mode to within about 7 mV.
+
+SOA messages of the MOS models during Newton steps
+--------------------------------------------------
+
+The PSP models print their SOA messages at every evaluation, including the Newton steps of an operating-point
+search and of each DC sweep point. A slopes run at tt printed 93 messages (hv PMOS Vdb of 1.73 V, LV NMOS Vgd of
+1.60 V) while the solved sweep points never pass 1.42 V and 1.20 V on those devices. ``scripts/soa.py`` counts
+MOS messages only after the first solved operating point, which removes the operating-point search. It cannot
+tell a Newton step of a later sweep point from a solved one, so the static benches still count such messages.

@@ -38,7 +38,8 @@ def crossing(time, vdiff, codes, first, launch, period):
         raise InputError(f"the output never crosses {middle:.4g} V after {search:.4g} s")
     index = int(np.argmax(reached))
     if index == 0:
-        return t[0]
+        raise InputError(f"the output is already past {middle:.4g} V when the step into code {codes[first]} "
+                         f"is launched at {search:.4g} s: inverted, or earlier than its input")
     return t[index - 1] + (middle - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
 
 

@@ -10,13 +10,14 @@ PAM4_TOUR = (0, 21, 0, 42, 0, 63, 21, 42, 21, 63, 42, 63, 0)
 
 
 def transfer_codes():
-    codes = [0] * 8 + [FULL] * 6
+    # reference step, then 63 to 0 after a long run
+    codes = [0] * 6 + [FULL] * 6
 
-    # ramps through every code and column boundary
-    codes += list(range(FULL + 1)) + list(range(FULL, -1, -1))
-
-    # full-scale steps after long runs
-    codes += [0] * 6 + [FULL] * 6 + [0] * 6
+    # every code upwards, then each column boundary downwards
+    codes += list(range(FULL + 1))
+    for boundary in (48, 32, 16):
+        codes += [boundary + 1, boundary, boundary - 1, boundary - 2]
+    codes += [0, 0]
 
     # single-sample pulses
     codes += [0, 0, 0, FULL, 0, 0, 0] + [FULL, FULL, FULL, 0, FULL, FULL, FULL]

@@ -55,7 +55,7 @@ def test_slow_settling_fails_the_big_steps():
     numbers, judged, decoded, _ = decode(*staircase(CODES, tau=60e-12))
     wrong = set(numbers[decoded != judged])
     big = {n for n in numbers if abs(CODES[n] - CODES[n - 1]) >= 32}
-    assert len(big) == 16
+    assert len(big) >= 10
     assert big <= wrong
 
 
@@ -79,6 +79,10 @@ def test_inverted_output_fails():
     time, vdiff = staircase(CODES)
     with pytest.raises(waves.InputError, match="inverted"):
         code_errors.measure(time, -vdiff, CODES, LAUNCH, PERIOD)
+    # levels that cross the right way at the reference step but end upside down
+    late = np.where(time > LAUNCH + 20 * PERIOD, -vdiff, vdiff)
+    with pytest.raises(waves.InputError, match="inverted"):
+        code_errors.measure(time, late, CODES, LAUNCH, PERIOD)
 
 
 def test_codes_without_a_big_step_fail():

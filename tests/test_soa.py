@@ -56,6 +56,13 @@ def test_an_echoed_mark_opens_the_count_for_op_loops():
     assert soa.count(run, "log") == 0
 
 
+def test_a_cut_mos_line_of_the_search_is_not_counted():
+    run = ("Circuit: x\nOSDI(debug) n.xdut.xbWarning: Dynamic gmin stepping failed\n"
+           "ias.xpv0.nsg13_hv_pmos: PSP103VA: Vsb=-2.13 has exceeded Vsb_max=1.6\nInitial Transient Solution\n")
+    assert soa.count(run, "log") == 0
+    assert soa.count(run + "ias.xpv0.nsg13_hv_pmos: PSP103VA: Vsb=-2.13 has exceeded Vsb_max=1.6\n", "log") == 1
+
+
 def test_a_log_with_no_solved_operating_point_fails():
     with pytest.raises(waves.InputError, match="no solved operating point"):
         soa.count("Circuit: x\nNote: gmin stepping failed\n", "log")
