@@ -75,9 +75,23 @@ The first transfer run at tt converted two codes wrongly: the single-sample full
 The output carried a ripple of about 1.7 LSB at the clock rate. The retiming latches' outputs move by up to
 160 mV at each clock edge, their followers pass that on, and the pre-driver tail drain follows. The tail's drain
 capacitance then modulates the pre-driver current, so the common mode of the switch bases moved by 30 to 60 mV.
-Each switch emitter followed and charged its tail capacitance through the on switch. A 0.9 pF MIM capacitor from
+Each switch emitter followed and charged its tail capacitance through the on switch. A MIM capacitor from
 each pre-driver's common-mode node to VCC halves the output ripple (scratch run at tt, 1.9 to 2.6 ns) and holds
 the switch-base common mode to within about 7 mV.
+
+Overshoot after full-scale steps
+--------------------------------
+
+With the ripple fixed, the transfer bench met every code at tt but missed 7 at slow_cold and 10 at slow_hot. All
+of them were the first sample after a step of 42 or 63 codes, which read one code beyond its level (64 or -1).
+The window average of that sample sat 0.76 LSB above the settled level at slow_hot and recovered by the next
+sample. The pre-driver output rose in 27 ps through its 187 ohm load but fell in 13 ps through its transistor, so
+the switch-base common mode dipped at every edge. The tail nodes followed the dip and then charged their Nx=10
+tail devices through the on switches, which shows as an overshoot when all 20 switches move at once. Four times
+more decoupling on the column base lines changed nothing. The pre-driver now runs at 3.2 mA with 94 ohm loads
+and a 180 ohm common-mode resistor, which keeps both levels and halves the rise time. In a scratch run at
+slow_hot (1.6 to 2.8 ns) the first sample after 0 to 63 then read 0.13 LSB high and after 63 to 0 0.31 LSB low.
+The cost is 32 mA more supply current.
 
 SOA messages of the MOS models during Newton steps
 --------------------------------------------------
@@ -87,3 +101,10 @@ search and of each DC sweep point. A slopes run at tt printed 93 messages (hv PM
 1.60 V) while the solved sweep points never pass 1.42 V and 1.20 V on those devices. ``scripts/soa.py`` counts
 MOS messages only after the first solved operating point, which removes the operating-point search. It cannot
 tell a Newton step of a later sweep point from a solved one, so the static benches still count such messages.
+
+Junction areas of the MOS devices
+---------------------------------
+
+The leaf cells leave ``as``, ``ad``, ``ps`` and ``pd`` unset. The PDK's MOS subcircuits compute them from ``w``
+and ``ng`` whenever ``as`` is zero, so every MOS is simulated with junction areas. A value given by hand would be
+used as it stands and would not follow the finger count.

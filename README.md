@@ -20,7 +20,31 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
                           └─► CML tail bias (vbn)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, no layout
+yet), simulated with `signoff sim signoff/twill_ladder.toml BENCH --corner CORNER` on this build. The limits are
+the specification's. `signoff run` in CI repeats every row at every corner and prints the full table into
+`build/signoff/twill_ladder/spec/table.md`.
+
+| Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|---|---|
+| function_typ, function | transfer code_errors | 0 | 0 | 0 | no result (ngspice stops) | 0 |
+| power | transfer power_mw | 631 | | | | at most 700 (tt) |
+| sfdr | spectrum sfdr_dbc | 45.7 | 45.7 | 44.0 | no result (ngspice stops) | at least 38 (stretch 45) |
+| | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | | |
+| inl | linearity inl_lsb, worst of 20 samples | 0.29 | LIN_SC | LIN_SH | LIN_FC | at most 0.5 |
+| dnl | linearity dnl_lsb, worst of 20 samples | 0.15 | DNL_SC | DNL_SH | DNL_FC | at most 0.5 |
+| fullscale | linearity fullscale_vppd | 0.904 | FS_SC | FS_SH | FS_FC | at least 0.7 |
+| slopes | slopes slope_error_pct | 0.59 | SL_SC | SL_SH | SL_FC | at most 3 |
+
+The transfer bench printed a latency of 1.44 cycles at tt (from the capturing clock crossing to the output's
+mid-step). The model and logic rows are not built yet and stand in `signoff/pending`, as does every row that is
+not met. The fast_cold transients stop with 'timestep too small' in the clock receiver (see
+`doc/design_notes.rst`).
+
+Run times at tt, one ngspice thread each, with eight runs sharing the machine: transfer 14 minutes, spectrum
+11 minutes, linearity and slopes about 20 s a run, encoder about 2 minutes.
 
 ## Ports
 
@@ -33,7 +57,23 @@ RESULTS_TABLE
 | P0..P3[2:0] | in | 1.2 V CMOS | static, I_k = I_nom (5 + P_k)/8, nominal code 3 |
 | OUTP, OUTN | out | VCC - 0.05 to VCC - 0.91 V | each into 50 ohm to VCC |
 
-TIMING_TABLE
+## Data timing at the pins
+
+Each D pin is captured by the rising crossing of CKP and CKN at the pins. The clock reaches the input flops
+through the receiver, the root buffer and a leaf buffer, 23 ps after the pin crossing at fast_cold and 38 ps
+after it at slow_hot (schematic, scratch runs of the clock tree with its latch loads). The data must therefore
+be valid over a window that starts at the crossing.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Setup, D valid (50 %) before the CKP/CKN rising crossing | 0 ps | every corner |
+| Hold, D valid (50 %) after the crossing | 60 ps | every corner |
+| D edges (10 to 90 %) | 20 ps | 100 ohm source |
+| Latency | one clock cycle plus about 46 ps | from the capturing crossing to the output's mid-step, tt |
+
+The transfer bench holds each code only inside this window and drives its complement for the rest of the
+period, so setup and hold are tested at their limits in the same run. The spectrum bench changes the data 60 ps
+after each crossing.
 
 ## Building and testing
 
