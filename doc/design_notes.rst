@@ -65,8 +65,15 @@ Transient time of the whole macro
 The first whole-circuit transient with a 1 ps step and ``reltol=1e-4`` had not reached 21.8 ns after 40 minutes.
 Short scratch runs at tt (1.25 to 2.05 ns) gave about 30 s of CPU for each nanosecond of switching at a 5 ps
 step limit and the default reltol, twice that at ``reltol=1e-4``, and a failed operating point with KLU. The
-benches use a 5 ps step limit and the default reltol with Gear integration. The operating point alone takes
-1 to 2 minutes.
+operating point alone takes 1 to 2 minutes. The transfer pattern was cut from 204 to 134 samples so that a run
+stays under 15 minutes at tt.
+
+With Gear integration at the default reltol the fast_cold runs stopped with 'timestep too small' in the clock
+receiver and root buffer (1.46 ns into the spectrum bench, 14.47 ns into the transfer bench). Switching
+self-heating off in the clock tree did not help. Trapezoidal integration at the default reltol also stopped
+(5.4 ns into the transfer bench). With trapezoidal integration and ``reltol=1e-4`` the whole transfer and spectrum
+benches ran at fast_cold (every code right, 45.8 dBc, schematic), so the configuration sets that for every bench.
+A fast_cold transfer run then took 17 minutes with seven other runs sharing the machine.
 
 Clock ripple at the output
 --------------------------
