@@ -73,7 +73,10 @@ receiver and root buffer (1.46 ns into the spectrum bench, 14.47 ns into the tra
 self-heating off in the clock tree did not help. Trapezoidal integration at the default reltol also stopped
 (5.4 ns into the transfer bench). With trapezoidal integration and ``reltol=1e-4`` the whole transfer and spectrum
 benches ran at fast_cold (every code right, 45.8 dBc, schematic), so the configuration sets that for every bench.
-A fast_cold transfer run then took 17 minutes with seven other runs sharing the machine.
+A fast_cold transfer run then took 17 minutes with seven other runs sharing the machine. This is not mended: in
+the CI run of the same build the slow_hot transfer bench stopped the same way, 12.4 ns into the run, again in the
+clock receiver's input pair. Every stop so far names a device of the clock receiver or root buffer, so the next
+step is to find which of their junctions ngspice cannot resolve, rather than to tighten the tolerances further.
 
 Clock ripple at the output
 --------------------------

@@ -23,29 +23,30 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 ## Results
 
 Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, no layout
-yet), simulated with `signoff sim signoff/twill_ladder.toml BENCH --corner CORNER` on this build. The limits are
-the specification's. `signoff run` in CI repeats every row at every corner and prints the full table into
-`build/signoff/twill_ladder/spec/table.md`.
+yet), from the runs named under the table. The limits are the specification's. `signoff run` in CI repeats every
+row at every corner and prints the full table into `build/signoff/twill_ladder/spec/table.md`.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
-| function_typ, function | transfer code_errors | 0 | 0 | 0 | 0 | 0 |
-| power | transfer power_mw | 631 | 587 | 584 | 673 | at most 700, judged at tt |
-| sfdr | spectrum sfdr_dbc | 45.7 | 45.7 | 44.0 | 45.8 | at least 38 (stretch 45) |
+| function_typ, function | transfer code_errors | 0 | 0 | no result (ngspice stops at 12.4 ns) | 0 | 0 |
+| power | transfer power_mw | 630 | 586 | | 673 | at most 700, judged at tt |
+| sfdr | spectrum sfdr_dbc | 45.7 | 45.7 | 44.1 | 45.8 | at least 38 (stretch 45) |
 | | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | 45.7 | |
 | inl | linearity inl_lsb, worst of 20 samples | 0.29 | 0.25 | 0.31 | 0.29 | at most 0.5 |
 | dnl | linearity dnl_lsb, worst of 20 samples | 0.15 | 0.14 | 0.17 | 0.15 | at most 0.5 |
 | fullscale | linearity fullscale_vppd | 0.904 | 0.913 | 1.006 | 0.808 | at least 0.7 |
 | slopes | slopes slope_error_pct | 0.59 | 0.69 | 1.01 | 0.57 | at most 3 |
 
-The transients at tt, slow_cold and slow_hot above ran with trapezoidal integration at the default reltol,
-those at fast_cold with `reltol=1e-4`, which the configuration now sets for every bench (the default stopped
-with 'timestep too small' at fast_cold, see `doc/design_notes.rst`). The transfer bench printed a latency of
-1.44 cycles at tt, from the capturing clock crossing to the output's mid-step. The model and logic rows are not
-built yet and stand in `signoff/pending`, as do the SOA rows of the two static benches.
+The transfer and spectrum figures come from the CI run of this build (`signoff run`, trapezoidal integration
+with `reltol=1e-4`), the linearity and slopes figures from `signoff sim` runs of the same cells. At slow_hot the
+transfer bench stops with 'timestep too small' in the clock receiver 12.4 ns into the run, so that corner has no
+code count yet (see `doc/design_notes.rst`). The transfer bench printed a latency of 1.44 cycles at tt, from the
+capturing clock crossing to the output's mid-step. The model and logic rows are not built yet and stand in
+`signoff/pending`, as do the rows that are not met.
 
-Run times at tt, one ngspice thread each, with eight runs sharing the machine: transfer 14 minutes, spectrum
-11 minutes, linearity and slopes about 20 s a run, encoder about 2 minutes.
+Run times at tt, one ngspice thread each, with eight runs sharing the machine: transfer 14 minutes and spectrum
+11 minutes at the default reltol, about twice that at `reltol=1e-4`, linearity and slopes about 20 s a run,
+encoder about 2 minutes.
 
 ## Ports
 
