@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro, with its cause and the fix that was made.
+Each entry is a design failure met while building the macro, with its cause and the fix that was made. Every
+figure here comes from the schematic (leaf cells netlisted by xschem, estimated wire loads), in the run the entry
+names.
 
 MOS SOA warnings were silent
 ----------------------------

@@ -43,12 +43,14 @@ Findings of the plan review
      - Switch bases one Vbe below VCC put the switches above the PDK's vce_max of 1.6 V.
      - medium
      - A pre-driver with rppd loads and a common-mode rppd sets the switch bases at VCC - 0.6 V and VCC - 0.9 V.
-     - SOA warnings counted in every bench (own ``soa_*`` rows), and ``linearity`` printing vce_max_switch.
+     - SOA warnings counted in every bench (own ``soa_*`` rows) and the own row ``switch_vce`` on
+       ``linearity``. The SOA rows of ``linearity`` and ``slopes`` are open (signoff/pending), and the slow_hot
+       transfer run gives no figure yet.
    * - 5
      - LV NMOS tails and sinks one Vbe below VCC saw 1.75 V at fast_cold, above their 1.6 V limit.
      - high
      - Every CML tail and follower sink is an hv NMOS.
-     - SOA warnings counted in every bench at every corner.
+     - SOA warnings counted in every bench at every corner, with the same open items as finding 4.
    * - 6
      - A slave latch clocked in phase with its master is caught on a weight-8 bit but can escape on a weight-1 bit.
      - medium

@@ -24,8 +24,8 @@ def count(text, source):
     solved = next((index for index, line in enumerate(lines) if line.strip().startswith(SOLVED_MARKS)), None)
     if solved is None:
         raise InputError(f"{source}: no solved operating point (no line starting with {' or '.join(SOLVED_MARKS)})")
-    # ngspice's own HBT check runs at solved points only and names the instance and time. An OSDI line
-    # can lose its prefix where stderr cuts into it, so anything else is taken as an OSDI line.
+    # ngspice's own HBT check names the instance and the time point, so its lines count wherever they stand.
+    # An OSDI line can lose its prefix where stderr cuts into it, so anything else is taken as an OSDI line.
     return sum(1 for index, line in enumerate(lines)
                if EXCEEDED.search(line) and (index > solved or "Instance:" in line))
 

@@ -44,9 +44,10 @@ code count yet (see `doc/design_notes.rst`). The transfer bench printed a latenc
 capturing clock crossing to the output's mid-step. The model and logic rows are not built yet and stand in
 `signoff/pending`, as do the rows that are not met.
 
-Run times at tt, one ngspice thread each, with eight runs sharing the machine: transfer 14 minutes and spectrum
-11 minutes at the default reltol, about twice that at `reltol=1e-4`, linearity and slopes about 20 s a run,
-encoder about 2 minutes.
+Run times at tt, one ngspice thread each, with eight runs sharing the machine: in the CI run (`reltol=1e-4`)
+transfer took 21 minutes and spectrum 27 minutes; earlier `signoff sim` runs at the default reltol took 14 and 11.
+Linearity and slopes take about 20 s a run and the encoder bench about 2 minutes. The transfer run is over the
+15 minutes at which it should be split, and it is not split yet.
 
 ## Ports
 
