@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.net)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all schematics netlists stimulus test check signoff clean
-all: netlists
+.PHONY: all schematics netlists layout picture stimulus test check signoff clean
+all: netlists layout
 
 schematics: $(CELLS:%=cells/%.sch)
 netlists: $(CELLS:%=build/%.spice)
@@ -21,9 +21,33 @@ build/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (build/$*.xschem.log)"; rm -f $@; exit 1; }
 
-stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc
+# drawn core: kit PCells from KLayout, placed and wired by Magic
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/core.gds build/core.spice
+
+build/core_devices.gds: layout/devices.py
+	@mkdir -p build
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@ >build/core_devices.log 2>&1
+
+build/core.gds: layout/core.tcl build/core_devices.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/core.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/core.magic.log)"; exit 1; }
+
+build/core.spice: build/switch_quad.spice build/ladder.spice spice/core.sp
+	cat $^ >$@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: layout/picture.py build/core.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd input=build/core.gds -rd output=$@
+
+stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc benches/burst_stimulus.inc
 
 benches/transfer_stimulus.inc: benches/transfer.codes scripts/stimulus.py
+	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
+
+benches/burst_stimulus.inc: benches/burst.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
 
 benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
@@ -32,12 +56,12 @@ benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
 test:
 	python3 -m pytest -q tests
 
-# every configuration, whole; SIGNOFF FAIL or ERROR stops here
-signoff: netlists
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# every configuration, whole; any SIGNOFF FAIL or ERROR fails the target once all have run
+signoff: netlists layout
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 clean:
 	rm -rf build

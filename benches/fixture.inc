@@ -1,5 +1,5 @@
 * macro fixture: supply, pins through their source impedances, reference, loads
-* needs the params launch and clock_phase
+* needs the params launch, clock_phase and pin_code
 .include ../spice/twill_ladder.sp
 .include ../spice/clock_tree.sp
 .include ../spice/input_flop.sp
@@ -9,6 +9,8 @@
 .include ../spice/core.sp
 
 .option warn=1 maxwarns=50
+* KLU factors the flattened macro about three times faster than the default sparse solver
+.option klu
 * the PDK's MOS models report their SOA limits only with this switch
 .param SWSOA=1
 
@@ -52,20 +54,22 @@ iref 0 iref 200u
 rref iref 0 1meg
 cref iref 0 1p
 
-* pin codes 3 in every column
-vpin_high pin_high 0 {vdig}
-rp00 pin_high p00 1k
-rp01 pin_high p01 1k
-rp02 0 p02 1k
-rp10 pin_high p10 1k
-rp11 pin_high p11 1k
-rp12 0 p12 1k
-rp20 pin_high p20 1k
-rp21 pin_high p21 1k
-rp22 0 p22 1k
-rp30 pin_high p30 1k
-rp31 pin_high p31 1k
-rp32 0 p32 1k
+* every column at the bench's pin code, bit 0 to bit 2
+vpin0 pin0 0 {vdig*(pin_code-2*floor(pin_code/2))}
+vpin1 pin1 0 {vdig*(floor(pin_code/2)-2*floor(pin_code/4))}
+vpin2 pin2 0 {vdig*floor(pin_code/4)}
+rp00 pin0 p00 1k
+rp01 pin1 p01 1k
+rp02 pin2 p02 1k
+rp10 pin0 p10 1k
+rp11 pin1 p11 1k
+rp12 pin2 p12 1k
+rp20 pin0 p20 1k
+rp21 pin1 p21 1k
+rp22 pin2 p22 1k
+rp30 pin0 p30 1k
+rp31 pin1 p31 1k
+rp32 pin2 p32 1k
 
 * loads: 50 ohm to VCC and 100 fF of pad on each side
 rloadp outp vcc 50

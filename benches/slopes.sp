@@ -1,205 +1,32 @@
 twill-ladder slopes: each column's end codes at every pin code 0 to 7
-.include ../spice/core.sp
 
-.option warn=1 maxwarns=50
-* the PDK's MOS models report their SOA limits only with this switch
-.param SWSOA=1
-
-* supply
-vcc vcc 0 {vdd}
-
-* reference current, 1 Mohm and 1 pF source
-iref 0 iref 200u
-rref iref 0 1meg
-cref iref 0 1p
-
-* sweep step 8p + i is pin code p and code 16 floor(j/2) + 15 (j mod 2), j = i for even p, 7 - i for odd p
-vstep step 0 0
-rstep step 0 1meg
-bnow now 0 v=floor(v(step)+1e-3)
-bnext next 0 v=min(v(now)+1, 63)
-bblend blend 0 v=min(1, 2*(v(step)-v(now)))
+* step 8p + i is pin code p and code 16 floor(j/2) + 15 (j mod 2), j = i for even p, 7 - i for odd p
 bcode_now code_now 0 v=16*floor(((floor(v(now)/8)-2*floor(floor(v(now)/8)/2)) > 0.5 ? 7-(v(now)-8*floor(v(now)/8)) : (v(now)-8*floor(v(now)/8)))/2)+15*(((floor(v(now)/8)-2*floor(floor(v(now)/8)/2)) > 0.5 ? 7-(v(now)-8*floor(v(now)/8)) : (v(now)-8*floor(v(now)/8)))-2*floor(((floor(v(now)/8)-2*floor(floor(v(now)/8)/2)) > 0.5 ? 7-(v(now)-8*floor(v(now)/8)) : (v(now)-8*floor(v(now)/8)))/2))
 bpin_now pin_now 0 v=floor(v(now)/8)
 bcode_next code_next 0 v=16*floor(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))/2)+15*(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))-2*floor(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))/2))
 bpin_next pin_next 0 v=floor(v(next)/8)
 
-* current-setting pins through 1 kohm, the same code in every column
-bpin0 pin0 0 v={vdig}*((floor((v(pin_now)+0.5)/1)-2*floor((v(pin_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin_next)+0.5)/1)-2*floor((v(pin_next)+0.5)/2))*v(blend))
-bpin1 pin1 0 v={vdig}*((floor((v(pin_now)+0.5)/2)-2*floor((v(pin_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin_next)+0.5)/2)-2*floor((v(pin_next)+0.5)/4))*v(blend))
-bpin2 pin2 0 v={vdig}*((floor((v(pin_now)+0.5)/4)-2*floor((v(pin_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin_next)+0.5)/4)-2*floor((v(pin_next)+0.5)/8))*v(blend))
-rp00 pin0 p00 1k
-rp01 pin1 p01 1k
-rp02 pin2 p02 1k
-rp10 pin0 p10 1k
-rp11 pin1 p11 1k
-rp12 pin2 p12 1k
-rp20 pin0 p20 1k
-rp21 pin1 p21 1k
-rp22 pin2 p22 1k
-rp30 pin0 p30 1k
-rp31 pin1 p31 1k
-rp32 pin2 p32 1k
+.include static_drive.inc
 
-xbias iref p00 p01 p02 p10 p11 p12 p20 p21 p22 p30 p31 p32 vb0 vb1 vb2 vb3 vbn vcc 0 bias
-
-* column encoder
-bsel_now sel_now 0 v=floor((v(code_now)+0.5)/16)
-bd0_now d0_now 0 v=(floor((v(code_now)+0.5)/1)-2*floor((v(code_now)+0.5)/2))
-bd1_now d1_now 0 v=(floor((v(code_now)+0.5)/2)-2*floor((v(code_now)+0.5)/4))
-bd2_now d2_now 0 v=(floor((v(code_now)+0.5)/4)-2*floor((v(code_now)+0.5)/8))
-bd3_now d3_now 0 v=(floor((v(code_now)+0.5)/8)-2*floor((v(code_now)+0.5)/16))
-bt1_now t1_now 0 v=v(sel_now) > 0.5 ? 1 : 0
-bt2_now t2_now 0 v=v(sel_now) > 1.5 ? 1 : 0
-bt3_now t3_now 0 v=v(sel_now) > 2.5 ? 1 : 0
-bsel_next sel_next 0 v=floor((v(code_next)+0.5)/16)
-bd0_next d0_next 0 v=(floor((v(code_next)+0.5)/1)-2*floor((v(code_next)+0.5)/2))
-bd1_next d1_next 0 v=(floor((v(code_next)+0.5)/2)-2*floor((v(code_next)+0.5)/4))
-bd2_next d2_next 0 v=(floor((v(code_next)+0.5)/4)-2*floor((v(code_next)+0.5)/8))
-bd3_next d3_next 0 v=(floor((v(code_next)+0.5)/8)-2*floor((v(code_next)+0.5)/16))
-bt1_next t1_next 0 v=v(sel_next) > 0.5 ? 1 : 0
-bt2_next t2_next 0 v=v(sel_next) > 1.5 ? 1 : 0
-bt3_next t3_next 0 v=v(sel_next) > 2.5 ? 1 : 0
-bon0c on0c 0 v=v(t1_now)*(1-v(blend)) + v(t1_next)*v(blend)
-bon00 on00 0 v=(v(d0_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon01 on01 0 v=(v(d1_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon02 on02 0 v=(v(d2_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon03 on03 0 v=(v(d3_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon1c on1c 0 v=v(t2_now)*(1-v(blend)) + v(t2_next)*v(blend)
-bon10 on10 0 v=(v(d0_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon11 on11 0 v=(v(d1_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon12 on12 0 v=(v(d2_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon13 on13 0 v=(v(d3_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon2c on2c 0 v=v(t3_now)*(1-v(blend)) + v(t3_next)*v(blend)
-bon20 on20 0 v=(v(d0_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon21 on21 0 v=(v(d1_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon22 on22 0 v=(v(d2_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon23 on23 0 v=(v(d3_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon3c on3c 0 v=0*(1-v(blend)) + 0*v(blend)
-bon30 on30 0 v=(v(d0_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon31 on31 0 v=(v(d1_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon32 on32 0 v=(v(d2_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon33 on33 0 v=(v(d3_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-
-* pre-driver inputs at the follower pair's L2 levels through 50 ohm
-.param level_high={vdd-0.85} level_low={vdd-1.15}
-bi0cp i0cp_source 0 v={level_low} + 0.3*v(on0c)
-bi0cn i0cn_source 0 v={level_high} - 0.3*v(on0c)
-bi00p i00p_source 0 v={level_low} + 0.3*v(on00)
-bi00n i00n_source 0 v={level_high} - 0.3*v(on00)
-bi01p i01p_source 0 v={level_low} + 0.3*v(on01)
-bi01n i01n_source 0 v={level_high} - 0.3*v(on01)
-bi02p i02p_source 0 v={level_low} + 0.3*v(on02)
-bi02n i02n_source 0 v={level_high} - 0.3*v(on02)
-bi03p i03p_source 0 v={level_low} + 0.3*v(on03)
-bi03n i03n_source 0 v={level_high} - 0.3*v(on03)
-bi1cp i1cp_source 0 v={level_low} + 0.3*v(on1c)
-bi1cn i1cn_source 0 v={level_high} - 0.3*v(on1c)
-bi10p i10p_source 0 v={level_low} + 0.3*v(on10)
-bi10n i10n_source 0 v={level_high} - 0.3*v(on10)
-bi11p i11p_source 0 v={level_low} + 0.3*v(on11)
-bi11n i11n_source 0 v={level_high} - 0.3*v(on11)
-bi12p i12p_source 0 v={level_low} + 0.3*v(on12)
-bi12n i12n_source 0 v={level_high} - 0.3*v(on12)
-bi13p i13p_source 0 v={level_low} + 0.3*v(on13)
-bi13n i13n_source 0 v={level_high} - 0.3*v(on13)
-bi2cp i2cp_source 0 v={level_low} + 0.3*v(on2c)
-bi2cn i2cn_source 0 v={level_high} - 0.3*v(on2c)
-bi20p i20p_source 0 v={level_low} + 0.3*v(on20)
-bi20n i20n_source 0 v={level_high} - 0.3*v(on20)
-bi21p i21p_source 0 v={level_low} + 0.3*v(on21)
-bi21n i21n_source 0 v={level_high} - 0.3*v(on21)
-bi22p i22p_source 0 v={level_low} + 0.3*v(on22)
-bi22n i22n_source 0 v={level_high} - 0.3*v(on22)
-bi23p i23p_source 0 v={level_low} + 0.3*v(on23)
-bi23n i23n_source 0 v={level_high} - 0.3*v(on23)
-bi3cp i3cp_source 0 v={level_low} + 0.3*v(on3c)
-bi3cn i3cn_source 0 v={level_high} - 0.3*v(on3c)
-bi30p i30p_source 0 v={level_low} + 0.3*v(on30)
-bi30n i30n_source 0 v={level_high} - 0.3*v(on30)
-bi31p i31p_source 0 v={level_low} + 0.3*v(on31)
-bi31n i31n_source 0 v={level_high} - 0.3*v(on31)
-bi32p i32p_source 0 v={level_low} + 0.3*v(on32)
-bi32n i32n_source 0 v={level_high} - 0.3*v(on32)
-bi33p i33p_source 0 v={level_low} + 0.3*v(on33)
-bi33n i33n_source 0 v={level_high} - 0.3*v(on33)
-ri0cp i0cp_source i0cp 50
-ri0cn i0cn_source i0cn 50
-ri00p i00p_source i00p 50
-ri00n i00n_source i00n 50
-ri01p i01p_source i01p 50
-ri01n i01n_source i01n 50
-ri02p i02p_source i02p 50
-ri02n i02n_source i02n 50
-ri03p i03p_source i03p 50
-ri03n i03n_source i03n 50
-ri1cp i1cp_source i1cp 50
-ri1cn i1cn_source i1cn 50
-ri10p i10p_source i10p 50
-ri10n i10n_source i10n 50
-ri11p i11p_source i11p 50
-ri11n i11n_source i11n 50
-ri12p i12p_source i12p 50
-ri12n i12n_source i12n 50
-ri13p i13p_source i13p 50
-ri13n i13n_source i13n 50
-ri2cp i2cp_source i2cp 50
-ri2cn i2cn_source i2cn 50
-ri20p i20p_source i20p 50
-ri20n i20n_source i20n 50
-ri21p i21p_source i21p 50
-ri21n i21n_source i21n 50
-ri22p i22p_source i22p 50
-ri22n i22n_source i22n 50
-ri23p i23p_source i23p 50
-ri23n i23n_source i23n 50
-ri3cp i3cp_source i3cp 50
-ri3cn i3cn_source i3cn 50
-ri30p i30p_source i30p 50
-ri30n i30n_source i30n 50
-ri31p i31p_source i31p 50
-ri31n i31n_source i31n 50
-ri32p i32p_source i32p 50
-ri32n i32n_source i32n 50
-ri33p i33p_source i33p 50
-ri33n i33n_source i33n 50
-
-xdrive0c i0cp i0cn s0cp s0cn vbn vcc 0 predriver
-xdrive00 i00p i00n s00p s00n vbn vcc 0 predriver
-xdrive01 i01p i01n s01p s01n vbn vcc 0 predriver
-xdrive02 i02p i02n s02p s02n vbn vcc 0 predriver
-xdrive03 i03p i03n s03p s03n vbn vcc 0 predriver
-xdrive1c i1cp i1cn s1cp s1cn vbn vcc 0 predriver
-xdrive10 i10p i10n s10p s10n vbn vcc 0 predriver
-xdrive11 i11p i11n s11p s11n vbn vcc 0 predriver
-xdrive12 i12p i12n s12p s12n vbn vcc 0 predriver
-xdrive13 i13p i13n s13p s13n vbn vcc 0 predriver
-xdrive2c i2cp i2cn s2cp s2cn vbn vcc 0 predriver
-xdrive20 i20p i20n s20p s20n vbn vcc 0 predriver
-xdrive21 i21p i21n s21p s21n vbn vcc 0 predriver
-xdrive22 i22p i22n s22p s22n vbn vcc 0 predriver
-xdrive23 i23p i23n s23p s23n vbn vcc 0 predriver
-xdrive3c i3cp i3cn s3cp s3cn vbn vcc 0 predriver
-xdrive30 i30p i30n s30p s30n vbn vcc 0 predriver
-xdrive31 i31p i31n s31p s31n vbn vcc 0 predriver
-xdrive32 i32p i32n s32p s32n vbn vcc 0 predriver
-xdrive33 i33p i33n s33p s33n vbn vcc 0 predriver
-
-xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n vb0 vb1 vb2 vb3 outp outn vcc 0 core
-
-* loads, 50 ohm to VCC and 100 fF of pad on each side
-rloadp outp vcc 50
-rloadn outn vcc 50
-cpadp outp 0 100f
-cpadn outn 0 100f
+* node voltages only, without the devices' internal nodes
+.save nointernals
 
 .control
 op
-echo operating point solved
 
 * Steps are swept in tenths and read at the whole numbers. The inputs move to the next
 * step over the first half, so each point starts near the last one's solution.
 dc vstep 0 63.05 0.1
+
+* every node at every step for the SOA check, which reads the whole steps
+* Four decimals (0.1 mV) keep the table near 12 MB.
+set wr_singlescale
+set wr_vecnames
+set digits = "$numdgt"
+set numdgt = 4
+wrdata static_points.txt all
+set numdgt = $digits
+
 let whole = v(blend) lt 0.001
 let vdiff = v(outp) - v(outn)
 echo "pin code vdiff" > slopes.txt
@@ -213,526 +40,76 @@ echo "$&pin $&code $&level" >> slopes.txt
 let n = n + 1
 end
 
+* switch emitters, four columns a position, their tail feet in the same order, and the ladder
+* nodes of each position
+set emitters = ( xcore.xcarry.emitter0 xcore.xcarry.emitter1 xcore.xcarry.emitter2 xcore.xcarry.emitter3 )
+set emitters = ( $emitters xcore.xbit0.emitter0 xcore.xbit0.emitter1 xcore.xbit0.emitter2 xcore.xbit0.emitter3 )
+set emitters = ( $emitters xcore.xbit1.emitter0 xcore.xbit1.emitter1 xcore.xbit1.emitter2 xcore.xbit1.emitter3 )
+set emitters = ( $emitters xcore.xbit2.emitter0 xcore.xbit2.emitter1 xcore.xbit2.emitter2 xcore.xbit2.emitter3 )
+set emitters = ( $emitters xcore.xbit3.emitter0 xcore.xbit3.emitter1 xcore.xbit3.emitter2 xcore.xbit3.emitter3 )
+set feet = ( xcore.xcarry.foot0_1 xcore.xcarry.foot0_2 xcore.xcarry.foot0_3 xcore.xcarry.foot0_4 )
+set feet = ( $feet xcore.xcarry.foot1_1 xcore.xcarry.foot1_2 xcore.xcarry.foot1_3 xcore.xcarry.foot1_4 )
+set feet = ( $feet xcore.xcarry.foot2_1 xcore.xcarry.foot2_2 xcore.xcarry.foot2_3 xcore.xcarry.foot2_4 )
+set feet = ( $feet xcore.xcarry.foot3_1 xcore.xcarry.foot3_2 xcore.xcarry.foot3_3 xcore.xcarry.foot3_4 )
+set feet = ( $feet xcore.xbit0.foot0_1 xcore.xbit0.foot0_2 xcore.xbit0.foot0_3 xcore.xbit0.foot0_4 )
+set feet = ( $feet xcore.xbit0.foot1_1 xcore.xbit0.foot1_2 xcore.xbit0.foot1_3 xcore.xbit0.foot1_4 )
+set feet = ( $feet xcore.xbit0.foot2_1 xcore.xbit0.foot2_2 xcore.xbit0.foot2_3 xcore.xbit0.foot2_4 )
+set feet = ( $feet xcore.xbit0.foot3_1 xcore.xbit0.foot3_2 xcore.xbit0.foot3_3 xcore.xbit0.foot3_4 )
+set feet = ( $feet xcore.xbit1.foot0_1 xcore.xbit1.foot0_2 xcore.xbit1.foot0_3 xcore.xbit1.foot0_4 )
+set feet = ( $feet xcore.xbit1.foot1_1 xcore.xbit1.foot1_2 xcore.xbit1.foot1_3 xcore.xbit1.foot1_4 )
+set feet = ( $feet xcore.xbit1.foot2_1 xcore.xbit1.foot2_2 xcore.xbit1.foot2_3 xcore.xbit1.foot2_4 )
+set feet = ( $feet xcore.xbit1.foot3_1 xcore.xbit1.foot3_2 xcore.xbit1.foot3_3 xcore.xbit1.foot3_4 )
+set feet = ( $feet xcore.xbit2.foot0_1 xcore.xbit2.foot0_2 xcore.xbit2.foot0_3 xcore.xbit2.foot0_4 )
+set feet = ( $feet xcore.xbit2.foot1_1 xcore.xbit2.foot1_2 xcore.xbit2.foot1_3 xcore.xbit2.foot1_4 )
+set feet = ( $feet xcore.xbit2.foot2_1 xcore.xbit2.foot2_2 xcore.xbit2.foot2_3 xcore.xbit2.foot2_4 )
+set feet = ( $feet xcore.xbit2.foot3_1 xcore.xbit2.foot3_2 xcore.xbit2.foot3_3 xcore.xbit2.foot3_4 )
+set feet = ( $feet xcore.xbit3.foot0_1 xcore.xbit3.foot0_2 xcore.xbit3.foot0_3 xcore.xbit3.foot0_4 )
+set feet = ( $feet xcore.xbit3.foot1_1 xcore.xbit3.foot1_2 xcore.xbit3.foot1_3 xcore.xbit3.foot1_4 )
+set feet = ( $feet xcore.xbit3.foot2_1 xcore.xbit3.foot2_2 xcore.xbit3.foot2_3 xcore.xbit3.foot2_4 )
+set feet = ( $feet xcore.xbit3.foot3_1 xcore.xbit3.foot3_2 xcore.xbit3.foot3_3 xcore.xbit3.foot3_4 )
+set bits = ( c 0 1 2 3 )
+set positive = ( xcore.p0 xcore.p0 xcore.p1 xcore.p2 outp )
+set negative = ( xcore.n0 xcore.n0 xcore.n1 xcore.n2 outn )
+
 * deepest ladder node with every pin at 7
 let deep = whole*(v(pin_now) gt 6.5)
 let ladder_min_v = 10
-let value = vecmin((v(xcore.p0))*deep + 10*(1-deep))
+foreach node xcore.p0 xcore.p1 xcore.p2 outp xcore.n0 xcore.n1 xcore.n2 outn
+let value = vecmin((v($node))*deep + 10*(1-deep))
 if value lt ladder_min_v
 let ladder_min_v = value
 end
-let value = vecmin((v(xcore.p1))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(xcore.p2))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(outp))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(xcore.n0))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(xcore.n1))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(xcore.n2))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
-end
-let value = vecmin((v(outn))*deep + 10*(1-deep))
-if value lt ladder_min_v
-let ladder_min_v = value
 end
 
 * largest base-collector voltage of a switch, the on side being the larger
 let vbc_on_max = -10
-let value = vecmax((v(s0cp) - v(xcore.n0))*whole - 10*(1-whole))
+let position = 0
+foreach bit $bits
+let position = position + 1
+set index = $&position
+foreach column 0 1 2 3
+let value = vecmax((v(s{$column}{$bit}p) - v($negative[$index]))*whole - 10*(1-whole))
 if value gt vbc_on_max
 let vbc_on_max = value
 end
-let value = vecmax((v(s0cn) - v(xcore.p0))*whole - 10*(1-whole))
+let value = vecmax((v(s{$column}{$bit}n) - v($positive[$index]))*whole - 10*(1-whole))
 if value gt vbc_on_max
 let vbc_on_max = value
 end
-let value = vecmax((v(s1cp) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
 end
-let value = vecmax((v(s1cn) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s2cp) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s2cn) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s3cp) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s3cn) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s00p) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s00n) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s10p) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s10n) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s20p) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s20n) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s30p) - v(xcore.n0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s30n) - v(xcore.p0))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s01p) - v(xcore.n1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s01n) - v(xcore.p1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s11p) - v(xcore.n1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s11n) - v(xcore.p1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s21p) - v(xcore.n1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s21n) - v(xcore.p1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s31p) - v(xcore.n1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s31n) - v(xcore.p1))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s02p) - v(xcore.n2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s02n) - v(xcore.p2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s12p) - v(xcore.n2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s12n) - v(xcore.p2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s22p) - v(xcore.n2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s22n) - v(xcore.p2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s32p) - v(xcore.n2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s32n) - v(xcore.p2))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s03p) - v(outn))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s03n) - v(outp))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s13p) - v(outn))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s13n) - v(outp))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s23p) - v(outn))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s23n) - v(outp))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s33p) - v(outn))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
-end
-let value = vecmax((v(s33n) - v(outp))*whole - 10*(1-whole))
-if value gt vbc_on_max
-let vbc_on_max = value
 end
 
 * least tail Vce
 let tail_vce_min = 10
-let value = vecmin((v(xcore.xcarry.emitter0) - v(xcore.xcarry.foot0_1))*whole + 10*(1-whole))
+let k = 0
+foreach foot $feet
+let pair = floor(k/4) + 1
+set index = "$&pair"
+let value = vecmin((v($emitters[$index]) - v($foot))*whole + 10*(1-whole))
 if value lt tail_vce_min
 let tail_vce_min = value
 end
-let value = vecmin((v(xcore.xcarry.emitter0) - v(xcore.xcarry.foot0_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter0) - v(xcore.xcarry.foot0_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter0) - v(xcore.xcarry.foot0_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter1) - v(xcore.xcarry.foot1_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter1) - v(xcore.xcarry.foot1_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter1) - v(xcore.xcarry.foot1_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter1) - v(xcore.xcarry.foot1_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter2) - v(xcore.xcarry.foot2_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter2) - v(xcore.xcarry.foot2_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter2) - v(xcore.xcarry.foot2_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter2) - v(xcore.xcarry.foot2_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter3) - v(xcore.xcarry.foot3_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter3) - v(xcore.xcarry.foot3_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter3) - v(xcore.xcarry.foot3_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xcarry.emitter3) - v(xcore.xcarry.foot3_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter0) - v(xcore.xbit0.foot0_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter0) - v(xcore.xbit0.foot0_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter0) - v(xcore.xbit0.foot0_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter0) - v(xcore.xbit0.foot0_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter1) - v(xcore.xbit0.foot1_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter1) - v(xcore.xbit0.foot1_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter1) - v(xcore.xbit0.foot1_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter1) - v(xcore.xbit0.foot1_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter2) - v(xcore.xbit0.foot2_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter2) - v(xcore.xbit0.foot2_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter2) - v(xcore.xbit0.foot2_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter2) - v(xcore.xbit0.foot2_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter3) - v(xcore.xbit0.foot3_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter3) - v(xcore.xbit0.foot3_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter3) - v(xcore.xbit0.foot3_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit0.emitter3) - v(xcore.xbit0.foot3_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter0) - v(xcore.xbit1.foot0_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter0) - v(xcore.xbit1.foot0_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter0) - v(xcore.xbit1.foot0_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter0) - v(xcore.xbit1.foot0_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter1) - v(xcore.xbit1.foot1_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter1) - v(xcore.xbit1.foot1_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter1) - v(xcore.xbit1.foot1_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter1) - v(xcore.xbit1.foot1_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter2) - v(xcore.xbit1.foot2_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter2) - v(xcore.xbit1.foot2_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter2) - v(xcore.xbit1.foot2_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter2) - v(xcore.xbit1.foot2_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter3) - v(xcore.xbit1.foot3_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter3) - v(xcore.xbit1.foot3_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter3) - v(xcore.xbit1.foot3_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit1.emitter3) - v(xcore.xbit1.foot3_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter0) - v(xcore.xbit2.foot0_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter0) - v(xcore.xbit2.foot0_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter0) - v(xcore.xbit2.foot0_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter0) - v(xcore.xbit2.foot0_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter1) - v(xcore.xbit2.foot1_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter1) - v(xcore.xbit2.foot1_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter1) - v(xcore.xbit2.foot1_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter1) - v(xcore.xbit2.foot1_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter2) - v(xcore.xbit2.foot2_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter2) - v(xcore.xbit2.foot2_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter2) - v(xcore.xbit2.foot2_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter2) - v(xcore.xbit2.foot2_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter3) - v(xcore.xbit2.foot3_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter3) - v(xcore.xbit2.foot3_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter3) - v(xcore.xbit2.foot3_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit2.emitter3) - v(xcore.xbit2.foot3_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter0) - v(xcore.xbit3.foot0_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter0) - v(xcore.xbit3.foot0_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter0) - v(xcore.xbit3.foot0_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter0) - v(xcore.xbit3.foot0_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter1) - v(xcore.xbit3.foot1_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter1) - v(xcore.xbit3.foot1_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter1) - v(xcore.xbit3.foot1_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter1) - v(xcore.xbit3.foot1_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter2) - v(xcore.xbit3.foot2_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter2) - v(xcore.xbit3.foot2_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter2) - v(xcore.xbit3.foot2_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter2) - v(xcore.xbit3.foot2_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter3) - v(xcore.xbit3.foot3_1))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter3) - v(xcore.xbit3.foot3_2))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter3) - v(xcore.xbit3.foot3_3))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
-end
-let value = vecmin((v(xcore.xbit3.emitter3) - v(xcore.xbit3.foot3_4))*whole + 10*(1-whole))
-if value lt tail_vce_min
-let tail_vce_min = value
+let k = k + 1
 end
 print ladder_min_v vbc_on_max tail_vce_min
 .endc

@@ -64,21 +64,42 @@ control block with ``quit``.
 Transient time of the whole macro
 ---------------------------------
 
-The first whole-circuit transient with a 1 ps step and ``reltol=1e-4`` had not reached 21.8 ns after 40 minutes.
-Short scratch runs at tt (1.25 to 2.05 ns) gave about 30 s of CPU for each nanosecond of switching at a 5 ps
-step limit and the default reltol, twice that at ``reltol=1e-4``, and a failed operating point with KLU. The
-operating point alone takes 1 to 2 minutes. The transfer pattern was cut from 204 to 134 samples so that a run
-stays under 15 minutes at tt.
+The flattened macro solves about 12,400 unknowns, because besides the 800 npn13G2 and 220 PSP MOS devices every
+rppd and rsil resistor of the PDK is a model with four internal nodes. In a 3 ns scratch run of the transfer
+bench at tt (trapezoidal integration, ``reltol=1e-4``) the default sparse solver spent 47 s of 122 s factoring,
+after a reordering during the run had tripled its fill-in. With ``.option klu`` the same run took 37 s, with the
+same 983 time points and the same supply power to six digits, so the whole-circuit benches set KLU in their
+fixture. Gear integration needs about a quarter more time points than trapezoidal, and the 2.5 ps step limit
+below costs nothing we could measure because fewer steps are rejected. A full transfer or spectrum run now takes
+4.6 to 5.5 minutes at every corner with four of them sharing the machine (``signoff sim``, schematic), where the
+first build took 21 to 28 minutes.
 
-With Gear integration at the default reltol the fast_cold runs stopped with 'timestep too small' in the clock
-receiver and root buffer (1.46 ns into the spectrum bench, 14.47 ns into the transfer bench). Switching
-self-heating off in the clock tree did not help. Trapezoidal integration at the default reltol also stopped
-(5.4 ns into the transfer bench). With trapezoidal integration and ``reltol=1e-4`` the whole transfer and spectrum
-benches ran at fast_cold (every code right, 45.8 dBc, schematic), so the configuration sets that for every bench.
-A fast_cold transfer run then took 17 minutes with seven other runs sharing the machine. This is not mended: in
-the CI run of the same build the slow_hot transfer bench stopped the same way, 12.4 ns into the run, again in the
-clock receiver's input pair. Every stop so far names a device of the clock receiver or root buffer, so the next
-step is to find which of their junctions ngspice cannot resolve, rather than to tighten the tolerances further.
+We tried switching self-heating off (``selft=0``) on the bias, latch and follower devices, which all stay under
+0.6 mW at tt, and dropped it. The PDK's thermal node is then held by its 1 Gohm resistor alone, and with KLU the
+operating point failed with singular-matrix warnings on those nodes. Every npn13G2 keeps its self-heating.
+
+Stops with 'timestep too small'
+-------------------------------
+
+Earlier runs stopped with 'timestep too small' at one corner or another, each time naming an HBT of the clock
+tree (the receiver's input pair, the root buffer's cascode or a leaf follower). Every stop we reproduced was a
+Newton failure on a step of 4.5 to 5 ps through the clock tree: 12.44 ns into the slow_hot transfer run with
+trapezoidal integration and ``reltol=1e-4``, as in CI, 5.42 ns into a fast_cold transfer run with trapezoidal
+integration and 1.26 ns into a fast_cold spectrum run with Gear integration, both at the default reltol. Newton
+then failed on every shorter step that ngspice tried, down to 6e-24 s.
+
+We could not tie the stop to one junction. With the clock common mode 0.7 V lower, which keeps the receiver's
+base-collector junctions reverse biased, the run stopped on the same step. Self-heating off in the clock tree or
+in any other group of cells, a plain resistor for the on-chip termination, KLU and a higher Newton iteration
+limit did not help either. Where the steps fell did matter: the run went through with the clock shifted by 1 ps
+(0.1 ps was not enough), with the step held to 4.9 or 2.5 ps, or with backward Euler integration. The settings
+tried before differed only in where their steps happened to fall, which is why each stopped at some corner and
+ran at others.
+
+Every bench now uses Gear integration with ``reltol=1e-4`` (the configuration's spice options), and the
+whole-circuit benches hold the step to 2.5 ps. The slow_hot and fast_cold cases above run through with that
+limit, and the transfer and spectrum benches ran at all four corners within 0.15 dB and 1 mW of the earlier
+figures (``signoff sim`` runs of the schematic).
 
 Clock ripple at the output
 --------------------------
@@ -90,6 +111,16 @@ capacitance then modulates the pre-driver current, so the common mode of the swi
 Each switch emitter followed and charged its tail capacitance through the on switch. A MIM capacitor from
 each pre-driver's common-mode node to VCC halves the output ripple (scratch run at tt, 1.9 to 2.6 ns) and holds
 the switch-base common mode to within about 7 mV.
+
+With the common-mode capacitor in place, the transfer bench still reads 1.07 LSB of ripple at a static full-scale
+code at tt (15 mV, ``ripple_lsb``), mostly at twice the clock rate. At each clock edge the slave latch of every
+retiming flop hands its tail current between its track and hold pairs, and its low output dips by about 180 mV
+although its data does not change. The follower passes the dip on, and the pre-driver's low output, the base of
+the off switch, moves by 71 mV while its high output moves by 8 mV. The on switch's emitter follows its base by
+7 mV and charges its node through the on switch, and the off switch couples its base swing into the other ladder
+through its base-collector capacitance. At full scale every switch is on towards OUTN, so all 20 add up: OUTN
+moves by 25 mV and OUTP by 11 mV (scratch run at tt, schematic). The ripple aliases to DC in the SFDR
+measurement, so no locked row sees it, but it is a clock spur on the modulator's drive.
 
 Overshoot after full-scale steps
 --------------------------------

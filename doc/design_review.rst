@@ -55,12 +55,12 @@ Findings of the plan review
      - A slave latch clocked in phase with its master is caught on a weight-8 bit but can escape on a weight-1 bit.
      - medium
      - The planted fault goes on the column 1 b3 retiming flop.
-     - Owed: the fault entry, which is not planted yet (listed in signoff/pending).
+     - The ``retime_slave`` fault entry on the burst bench (finding 13).
    * - 7
      - A layout fault was assigned to LVS in a configuration of kind models, which runs no LVS.
      - high
      - The drawn core gets its own configuration of kind analog, which carries the layout fault.
-     - Owed: the drawn core and signoff/core.toml (listed in signoff/pending).
+     - The ``ladder_short`` fault entry of signoff/core.toml, caught by LVS.
    * - 8
      - The deepest ladder node was budgeted at slow_cold, but it is n0 at slow_hot with every pin at 7.
      - medium
@@ -104,3 +104,74 @@ Cases of the second reading
      - The model takes its unit currents from block simulations at each pin code and is compared also at pin codes
        7,0,0,0 and 0,7,3,5.
      - Owed: the model and its bench (listed in signoff/pending).
+
+Findings on the first build and the plan for the drawn core
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With trapezoidal integration and ``reltol=1e-4`` the slow_hot transfer run stopped with 'timestep too
+       small' in the clock receiver, so the row ``function`` had no figure there.
+     - high
+     - Gear integration with ``reltol=1e-4`` for every bench, and the whole-circuit benches hold their step to
+       2.5 ps. The cause is in the design notes (stops with 'timestep too small').
+     - The row ``function`` at all four corners in CI.
+   * - 10
+     - The whole-circuit runs took 21 to 28 minutes before any extraction, against signoff's 30-minute run limit.
+     - high
+     - KLU for the whole-circuit benches and the step limit of finding 9. A transfer or spectrum run takes about
+       5 minutes.
+     - CI's wall time and the run-time table in the README.
+   * - 11
+     - Once the core is drawn, a fault patched into the switch-quad schematic reaches no simulation.
+     - high
+     - The circuit fault moved to a column-2 reference instance in the bias, which stays schematic.
+     - The ``bias_reference`` fault entry (finding 12).
+   * - 12
+     - A column that is low at every pin code cancelled out of a slope error read against each column's own
+       slope at pin code 3, so the moved fault was invisible.
+     - high
+     - The slope error is read against the mean slope of the four columns at pin code 3.
+     - ``tests/test_slopes.py`` (a column 4 % low at every pin code) and the ``bias_reference`` fault entry on the
+       row ``slopes``. The model's own slope row is owed by the model build.
+   * - 13
+     - A fault aimed at ``function_typ`` would rerun the whole transfer after the main phase of CI.
+     - medium
+     - A short whole-circuit bench at tt, ``burst``, toggles column 1 b3 and carries the retiming fault.
+     - The ``retime_slave`` fault entry on the own row ``burst_function``.
+   * - 14
+     - With every pin at 7 the macro draws about 693 mW, within 1 % of the power limit, and no row saw it.
+     - medium
+     - Power is budgeted with every pin at 7 at tt.
+     - The own row ``burst_power`` (every pin at 7, tt).
+   * - 15
+     - SDO returned the first word one bit late, because it showed the bit shifted out on the last rising edge.
+     - medium
+     - SDO shows the top bit of the shift register, re-timed on falling SCLK and reset with the rest.
+     - Owed: twill_cfg and its bench (listed in signoff/pending).
+   * - 16
+     - The static benches counted SOA messages that the PSP models print at Newton steps, so their SOA rows
+       judged points that were never solved.
+     - medium
+     - The linearity and slopes benches read every MOS and HBT class's voltages at the solved points against the
+       PDK's limits (``scripts/static_soa.py``).
+     - The own rows ``soa_linearity`` and ``soa_slopes`` at every corner.
+   * - 17
+     - The leaf schematics were drawn by a program from device lists, so the device list was the real source.
+     - medium
+     - The schematics become the sources and the generator goes.
+     - Owed: the redrawn schematics and their netlist comparison (listed in signoff/pending).
+   * - 18
+     - The output carries a clock-rate ripple of about 1.2 LSB at a static code, which no locked row sees.
+     - medium
+     - The transfer bench prints it (``ripple_lsb``), and its cause is in the design notes. Reducing it is beyond
+       the specification.
+     - ``transfer`` (``ripple_lsb``) in the README.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Wrongly converted codes and latency of the transfer bench's output."""
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -9,6 +10,8 @@ from waves import FULL_CODE, InputError
 
 REFERENCE_STEP = 32
 WINDOW = (0.3, 0.7)
+
+Levels = namedtuple("Levels", "numbers judged means zero full boundary latency")
 
 
 def reference_step(codes):
@@ -43,8 +46,8 @@ def crossing(time, vdiff, codes, first, launch, period):
     return t[index - 1] + (middle - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
 
 
-def decode(time, vdiff, codes, launch, period):
-    """Judged sample numbers, their codes, what the output decodes to, and the latency in cycles."""
+def sample_levels(time, vdiff, codes, launch, period):
+    """Judged samples, their window means, the code-0 and code-63 levels, the first output boundary and the latency."""
     first = reference_step(codes)
     boundary = crossing(time, vdiff, codes, first, launch, period)
     latency = (boundary - launch - first * period) / period
@@ -69,8 +72,14 @@ def decode(time, vdiff, codes, launch, period):
     if full <= zero:
         raise InputError(f"inverted output: the code-{FULL_CODE} level {full:.4g} V is not above "
                          f"the code-0 level {zero:.4g} V")
-    decoded = np.rint((means - zero) / (full - zero) * FULL_CODE).astype(int)
-    return numbers, judged, decoded, latency
+    return Levels(numbers, judged, means, zero, full, boundary, latency)
+
+
+def decode(time, vdiff, codes, launch, period):
+    """Judged sample numbers, their codes, what the output decodes to, and the latency in cycles."""
+    levels = sample_levels(time, vdiff, codes, launch, period)
+    decoded = np.rint((levels.means - levels.zero) / (levels.full - levels.zero) * FULL_CODE).astype(int)
+    return levels.numbers, levels.judged, decoded, levels.latency
 
 
 def measure(time, vdiff, codes, launch, period):

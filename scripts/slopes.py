@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Column slope error against the programmed current ratio (5 + P) / 8."""
+"""Column slope error against the programmed current ratio (5 + P) / 8 and the mean column at pin code 3."""
 import sys
 
 import numpy as np
@@ -27,13 +27,12 @@ def measure(pins, codes, vdiff):
                 raise InputError(f"pin code {pin} lacks code {low} or {high} of column {column}")
             slope[column, pin] = (level[pin, high] - level[pin, low]) / 15
 
-    worst = 0.0
-    for column in COLUMNS:
-        nominal = slope[column, NOMINAL_PIN]
-        if nominal <= 0:
-            raise InputError(f"column {column} has no rising slope at pin code {NOMINAL_PIN} ({nominal:.4g} V a code)")
-        for pin in PINS:
-            worst = max(worst, abs(slope[column, pin] / nominal / ((5 + pin) / 8) - 1))
+    # Every column is read against the mean of all four at the nominal pin code, so a column that is
+    # low at every pin code counts, as the programmed ratio between columns is part of the transfer.
+    nominal = np.mean([slope[column, NOMINAL_PIN] for column in COLUMNS])
+    if nominal <= 0:
+        raise InputError(f"the mean slope at pin code {NOMINAL_PIN} is not rising ({nominal:.4g} V a code)")
+    worst = max(abs(slope[column, pin] / nominal / ((5 + pin) / 8) - 1) for column in COLUMNS for pin in PINS)
     return {"slope_error_pct": 100 * worst}
 
 

@@ -12,18 +12,19 @@ EXCEEDED = re.compile(r"has exceeded \w+_max=")
 RUN_MARKS = ("Circuit:", "Note:")
 
 # The OSDI models print at every evaluation, so the Newton steps of the operating-point search
-# (gmin and source stepping, voltages such as -1e121) print too. Their lines count only once an
-# operating point is solved: ngspice's own header for a transient, or a deck's echo before its op loop.
-SOLVED_MARKS = ("Initial Transient Solution", "operating point solved")
+# (gmin and source stepping, voltages such as -1e121) print too. Their lines count only after
+# ngspice's header of the solved transient operating point. DC sweeps print at every Newton step
+# of every point, so the static benches use static_soa.py instead.
+SOLVED_MARK = "Initial Transient Solution"
 
 
 def count(text, source):
     lines = text.splitlines()
     if not any(line.lstrip().startswith(RUN_MARKS) for line in lines):
         raise InputError(f"{source}: no sign of an ngspice run (no line starting with Circuit: or Note:)")
-    solved = next((index for index, line in enumerate(lines) if line.strip().startswith(SOLVED_MARKS)), None)
+    solved = next((index for index, line in enumerate(lines) if line.strip().startswith(SOLVED_MARK)), None)
     if solved is None:
-        raise InputError(f"{source}: no solved operating point (no line starting with {' or '.join(SOLVED_MARKS)})")
+        raise InputError(f"{source}: no solved operating point (no line starting with {SOLVED_MARK})")
     # ngspice's own HBT check names the instance and the time point, so its lines count wherever they stand.
     # An OSDI line can lose its prefix where stderr cuts into it, so anything else is taken as an OSDI line.
     return sum(1 for index, line in enumerate(lines)

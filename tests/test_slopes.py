@@ -11,16 +11,15 @@ import slopes  # noqa: E402
 import waves  # noqa: E402
 
 STEP = 14.38e-3
-# unequal column currents at pin code 3, as mismatch leaves them
-BASE = {0: 1.0, 1: 1.04, 2: 0.97, 3: 1.01}
+EQUAL = {0: 1.0, 1: 1.0, 2: 1.0, 3: 1.0}
 
 
-def rows(errors=None, codes=(0, 15, 16, 31, 32, 47, 48, 63)):
+def rows(errors=None, codes=(0, 15, 16, 31, 32, 47, 48, 63), base=EQUAL):
     """pin, code, vdiff rows with each column's slope off by errors[column, pin] (a fraction)."""
     errors = errors or {}
     table = []
     for pin in range(8):
-        slope = {column: BASE[column] * (5 + pin) / 8 * (1 + errors.get((column, pin), 0)) for column in BASE}
+        slope = {column: base[column] * (5 + pin) / 8 * (1 + errors.get((column, pin), 0)) for column in base}
         level = -0.46
         for column in range(4):
             for code in range(16 * column, 16 * column + 16):
@@ -45,9 +44,21 @@ def test_worst_column_and_sign(errors):
     assert measure(rows(errors)) == pytest.approx(3.0)
 
 
-def test_error_at_the_nominal_pin_code_moves_the_others():
-    # a column 2.5% steep at pin code 3 reads every other pin code of that column 2.4% shallow
-    assert measure(rows({(3, 3): 0.025})) == pytest.approx(100 * (1 - 1 / 1.025))
+def test_a_column_low_at_every_pin_code_counts():
+    # column 2 4% low: the mean at pin code 3 is 0.99, so column 2 reads 3.03% low and the others 1.01% high
+    errors = {(2, pin): -0.04 for pin in range(8)}
+    assert measure(rows(errors)) == pytest.approx(100 * (1 - 0.96 / 0.99))
+
+
+@pytest.mark.parametrize("base, worst", [({0: 1.0, 1: 1.03, 2: 0.98, 3: 0.99}, 1.03),
+                                         ({0: 1.0, 1: 0.97, 2: 1.02, 3: 1.01}, 0.97)])
+def test_unequal_columns_read_against_their_mean(base, worst):
+    assert measure(rows(base=base)) == pytest.approx(100 * abs(worst / 1.0 - 1))
+
+
+def test_error_at_the_nominal_pin_code():
+    # column 3 2.5% steep at pin code 3 only lifts the mean by 0.625%
+    assert measure(rows({(3, 3): 0.025})) == pytest.approx(100 * (1.025 / 1.00625 - 1))
 
 
 def test_other_rows_are_allowed(tmp_path, capsys):
@@ -71,9 +82,14 @@ def test_a_repeated_row_fails():
         measure(table + [table[5]])
 
 
-def test_a_dead_column_fails():
+def test_a_dead_column_reads_full_error():
     table = [(pin, code, 0.1 if pin == 3 and code in (32, 47) else vdiff) for pin, code, vdiff in rows()]
-    with pytest.raises(waves.InputError, match="column 2"):
+    assert measure(table) == pytest.approx(100)
+
+
+def test_a_falling_transfer_fails():
+    table = [(pin, code, -vdiff) for pin, code, vdiff in rows()]
+    with pytest.raises(waves.InputError, match="not rising"):
         measure(table)
 
 

@@ -50,10 +50,10 @@ def test_mos_lines_of_the_operating_point_search_are_not_counted():
     assert soa.count("\n".join(lines[:solved] + [npn] + lines[solved:solved + 1]), "log") == 1
 
 
-def test_an_echoed_mark_opens_the_count_for_op_loops():
+def test_a_dc_sweep_without_a_transient_fails():
     run = "Circuit: op loop\nOSDI(debug) n.xm1: PSP103VA: Vds=9 has exceeded Vds_max=1.6\noperating point solved\n"
-    assert soa.count(run + "OSDI(debug) n.xm1: PSP103VA: Vds=2 has exceeded Vds_max=1.6\n", "log") == 1
-    assert soa.count(run, "log") == 0
+    with pytest.raises(waves.InputError, match="no solved operating point"):
+        soa.count(run, "log")
 
 
 def test_a_cut_mos_line_of_the_search_is_not_counted():

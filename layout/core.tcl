@@ -1,0 +1,367 @@
+# DAC core: five switch quads under the two R-2R ladders
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# Kit PCells from layout/devices.py, kept exactly as drawn
+gds readonly true
+gds rescale false
+gds read build/core_devices.gds
+load core -silent
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent $x $y
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+}
+
+# Vias get 0.1 um of metal all round, so every cut at the array's edge meets the endcap rules
+proc via {level x1 y1 x2 y2} {
+    set lower [expr {$level == 1 ? "metal1" : "metal$level"}]
+    set upper metal[expr {$level + 1}]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# via farm from metal1 up to metal N over one box
+proc stack {top x1 y1 x2 y2} {
+    for {set level 1} {$level < $top} {incr level} {
+        via $level $x1 $y1 $x2 $y2
+    }
+}
+
+# Ladders: rsil units on a 4.35 um half-pitch grid in five rows, all upright, with dummies at the
+# row ends. Units joined at a node face each other end to end across a 0.3 um poly gap, so every
+# joint is a short, wide Metal1 plate over the heads rather than a bridge between side-by-side bars.
+# A node with three heads has one unit on one side and two on the other, each overlapping half of
+# the single head. Every supply head faces a Metal1 plate: the top bus, the plate over the dummies
+# above R7, or the bottom plate of R5. R5 is the one leg that hangs from the bottom, because the legs
+# of n1 and n2 cannot both hang from the top. OUTP is on the left, OUTN mirrored about x = 120.
+set half 4.35
+set row_pitch 28.3
+set rows 5
+set centre 120.0
+set origin_p 85.5
+set ladder_base 20.0
+
+# unit: row, half-pitch column, top net, bottom net (P side); dummies have both heads on the supply
+set units {
+    R1 0 0 vcc end1      R3 0 2 vcc shunt0
+    R2 1 0 end1 n0       R4 1 2 shunt0 n0
+    R9 2 1 n0 n1         R7 2 4 vcc shunt2
+    R6 3 0 n1 shunt1     R10 3 2 n1 n2       R8 3 4 shunt2 n2
+    R5 4 0 shunt1 vcc    R11 4 3 n2 n3
+    D0 0 -2 vcc vcc      D1 1 -2 vcc vcc     D2 2 -2 vcc vcc     D3 3 -2 vcc vcc     D4 4 -2 vcc vcc
+    D5 0 4 vcc vcc       D6 1 4 vcc vcc      D7 0 6 vcc vcc      D8 1 6 vcc vcc
+    D9 2 6 vcc vcc       D10 3 6 vcc vcc     D11 4 6 vcc vcc
+}
+
+proc row_y {row} { return [expr {$::ladder_base + ($::rows - 1 - $row) * $::row_pitch}] }
+
+# left edge of a unit column on either side
+proc unit_x {side column} {
+    set x [expr {$::origin_p + $column * $::half}]
+    if {$side eq "p"} { return $x }
+    return [expr {2 * $::centre - $x - 8}]
+}
+
+# Each junction's plate covers its heads and reaches 8 um over the bodies on both sides, which
+# gives the current that leaves a head outside the overlap a wide path. Past 8 um it gains little.
+proc junction_y {junction} {
+    if {$junction == 0} {
+        return [list [expr {[row_y 0] + 19.37}] [expr {[row_y 0] + 40.0}]]
+    }
+    if {$junction == $::rows} {
+        return [list [expr {[row_y [expr {$::rows - 1}]] - 30.0}] [expr {[row_y [expr {$::rows - 1}]] + 7.93}]]
+    }
+    return [list [expr {[row_y $junction] + 19.37}] [expr {[row_y [expr {$junction - 1}]] + 7.93}]]
+}
+
+# heads of one net at one junction share a plate where they touch or sit in the next column
+set reach [dict create]
+foreach side {p n} {
+    foreach {name row column top bottom} $units {
+        set x [unit_x $side $column]
+        place rsil_unit $x [row_y $row]
+        foreach {junction net} [list $row $top [expr {$row + 1}] $bottom] {
+            set key "$side $junction $net"
+            set left $x
+            set right [expr {$x + 8}]
+            set apart {}
+            if {[dict exists $reach $key]} {
+                foreach span [dict get $reach $key] {
+                    lassign $span other_left other_right
+                    if {$other_left > $right + 0.75 || $other_right < $left - 0.75} {
+                        lappend apart $span
+                    } else {
+                        set left [expr {min($left, $other_left)}]
+                        set right [expr {max($right, $other_right)}]
+                    }
+                }
+            }
+            dict set reach $key [linsert $apart end [list $left $right]]
+        }
+    }
+}
+
+# the three-head nodes get Metal2 and Metal3 over their plates as well
+dict for {key spans} $reach {
+    lassign $key side junction net
+    lassign [junction_y $junction] bottom top
+    foreach span $spans {
+        lassign $span left right
+        rect metal1 $left $bottom $right $top
+        if {$net in {n0 n1 n2}} {
+            stack 3 [expr {$left + 0.3}] [expr {$bottom + 0.3}] [expr {$right - 0.3}] [expr {$top - 0.3}]
+        }
+    }
+}
+
+# supply: outer spines, the plates over the dummies above R7 and a strip between the centre dummies
+set spine_left [expr {$origin_p - 2 * $half - 6.0}]
+set spine_right [expr {2 * $centre - $spine_left}]
+lassign [junction_y $rows] bus_bottom
+lassign [junction_y 0] top_bottom top_top
+rect metal1 $spine_left $bus_bottom [expr {$origin_p - 2 * $half}] $top_top
+rect metal1 [expr {2 * $centre - $origin_p + 2 * $half}] $bus_bottom $spine_right $top_top
+rect metal1 $spine_left $top_bottom $spine_right $top_top
+set notch_bottom [lindex [junction_y 2] 0]
+rect metal1 [unit_x p 4] $notch_bottom [expr {$centre - 0.4}] $top_top
+rect metal1 [expr {$centre + 0.4}] $notch_bottom [expr {[unit_x n 4] + 8}] $top_top
+rect metal1 [expr {$centre - 0.4}] $bus_bottom [expr {$centre + 0.4}] [expr {$notch_bottom + 1.0}]
+
+# Supply bus: Metal1 to Metal5 farms over the top bus, the plates over the dummies above R7 and
+# the bottom plates of R5, tied by two TopMetal1 and TopMetal2 straps a side (A over the R5
+# column, B over the centre). Every strap and plate stays under 30 um wide, so none needs slits.
+set farm_top [expr {[row_y 0] + 28.5}]
+set bottom_top [expr {[row_y [expr {$rows - 1}]] + 7.6}]
+stack 5 [expr {$spine_left + 0.3}] [expr {$top_bottom + 0.3}] [expr {$spine_right - 0.3}] [expr {$top_top - 0.3}]
+foreach side {p n} {
+    if {$side eq "p"} {
+        set plate [list [expr {$spine_left + 0.3}] [expr {$origin_p + 7.7}]]
+        set notch [list [expr {[unit_x p 4] + 0.3}] [expr {$centre - 0.7}]]
+        set strap_a [list [expr {$spine_left + 0.2}] [expr {$origin_p + 8.5}]]
+        set strap_b [list [expr {$origin_p + 10.5}] [expr {$centre - 1.1}]]
+    } else {
+        set plate [list [expr {[unit_x n 0] + 0.3}] [expr {$spine_right - 0.3}]]
+        set notch [list [expr {$centre + 0.7}] [expr {[unit_x n 4] + 7.7}]]
+        set strap_a [list [expr {2 * $centre - $origin_p - 8.5}] [expr {$spine_right - 0.2}]]
+        set strap_b [list [expr {$centre + 1.1}] [expr {2 * $centre - $origin_p - 10.5}]]
+    }
+    lassign $plate left right
+    stack 5 $left [expr {$bus_bottom + 0.3}] $right $bottom_top
+    rect metal5 [expr {$left - 0.1}] [expr {$bus_bottom + 0.2}] [expr {$right + 0.1}] [expr {$top_top - 0.2}]
+    rect via5 [expr {$left + 0.5}] [expr {$bus_bottom + 0.8}] [expr {$right - 0.5}] [expr {$bottom_top - 0.4}]
+
+    lassign $notch left right
+    stack 5 $left [expr {$notch_bottom + 0.3}] $right $farm_top
+    set left [expr {max($left, [lindex $strap_b 0]) + 0.6}]
+    set right [expr {min($right, [lindex $strap_b 1]) - 0.6}]
+    rect via5 $left [expr {$notch_bottom + 0.8}] $right [expr {$farm_top - 0.5}]
+
+    foreach strap [list $strap_a $strap_b] {
+        lassign $strap left right
+        foreach layer {metal6 metal7} {
+            rect $layer $left [expr {$bus_bottom + 0.2}] $right [expr {$top_top - 0.2}]
+        }
+        rect via5 [expr {$left + 0.6}] [expr {$farm_top + 0.5}] [expr {$right - 0.6}] [expr {$top_top - 0.8}]
+        rect via6 [expr {$left + 0.6}] [expr {$bus_bottom + 0.8}] [expr {$right - 0.6}] [expr {$top_top - 0.8}]
+    }
+    set bridge_left [expr {min([lindex $strap_a 0], [lindex $strap_b 0])}]
+    set bridge_right [expr {max([lindex $strap_a 1], [lindex $strap_b 1])}]
+    foreach layer {metal6 metal7} {
+        rect $layer $bridge_left [expr {$bus_bottom + 0.2}] $bridge_right [expr {$bus_bottom + 8.0}]
+    }
+}
+port_label vcc metal1 [expr {$centre - 20}] [expr {$top_top - 6}] [expr {$centre + 20}] [expr {$top_top - 1}]
+
+# Switch quads, top to bottom: bit 3 (at the output), bit 2, bit 1, bit 0, carry. In each quad the
+# ten switches sit at a 15 um pitch: a dummy, the pairs of columns 0 to 3 (N then P), a dummy.
+set quad_x 48.725
+set quad_pitch 79.0
+set quads {3 2 1 0 c}
+
+# Collector trunks on Metal4 from each quad's collector strap to its ladder node. The switches are
+# current sources, so the trunks and their via stacks add nothing to the ladder's resistance.
+# net, left edge, width, landing junction, quads served (P side; N mirrored)
+set trunk_table {
+    p0   98.4 2.3 2 {3 4}
+    p1   95.0 3.0 3 {2}
+    p2  107.6 3.0 4 {1}
+    outp 101.1 3.0 5 {0}
+}
+set mirror_net {p0 n0 p1 n1 p2 n2 outp outn}
+set lowest [expr {-26.0 - 4 * $quad_pitch - 67}]
+set trunks {}
+foreach {net left width junction served} $trunk_table {
+    lappend trunks $net $left $width $junction $served
+    lappend trunks [dict get $mirror_net $net] [expr {2 * $centre - $left - $width}] $width $junction $served
+}
+foreach {net x width junction served} $trunks {
+    set right [expr {$x + $width}]
+    if {$junction == $rows} {
+        set y1 -8.0; set y2 -3.0
+    } else {
+        set y1 [expr {[row_y $junction] + 25.0}]
+        set y2 [expr {[row_y $junction] + 31.0}]
+    }
+    rect metal4 $x $lowest $right [expr {$y2 + 0.1}]
+    stack 4 [expr {$x + 0.2}] $y1 [expr {$right - 0.2}] $y2
+    if {$net eq "outp" || $net eq "outn"} {
+        port_label $net metal1 [expr {$x - 1}] -6.0 [expr {$right + 1}] -2.0
+    }
+}
+
+# TopMetal straps of the supply return, in the Metal4 gaps between the collector trunks
+set return_straps {40.0 68.8 71.0 94.6 111.4 128.8 145.6 169.8 172.0 201.5}
+
+for {set quad 0} {$quad < 5} {incr quad} {
+    set y [expr {-26.0 - $quad * $quad_pitch}]
+    set bit [lindex $quads $quad]
+    set left [expr {$quad_x - 9}]
+    set right [expr {$quad_x + 153}]
+
+    for {set position 0} {$position < 10} {incr position} {
+        place npn13G2_nx4 [expr {$quad_x + 15 * $position}] $y
+    }
+
+    # collector straps on metal3: P collectors below, N collectors above
+    rect metal3 30 [expr {$y + 5.5}] 192 [expr {$y + 8}]
+    rect metal3 48 [expr {$y + 9}] 208 [expr {$y + 11.5}]
+    foreach {net x width junction served} $trunks {
+        if {[lsearch $served $quad] < 0} continue
+        set landing [expr {$x + $width - 0.2}]
+        if {[string index $net 0] eq "p" || $net eq "outp"} {
+            via 3 [expr {$x + 0.2}] [expr {$y + 5.7}] $landing [expr {$y + 7.8}]
+        } else {
+            via 3 [expr {$x + 0.2}] [expr {$y + 9.2}] $landing [expr {$y + 11.3}]
+        }
+    }
+
+    # supply rail with substrate taps, tied to the metal2 edges
+    rect psc $left [expr {$y - 67}] $right [expr {$y - 64.5}]
+    via 1 $left [expr {$y - 67}] [expr {$left + 3}] [expr {$y - 64.5}]
+    via 1 [expr {$right - 3}] [expr {$y - 67}] $right [expr {$y - 64.5}]
+    for {set tail 0} {$tail < 4} {incr tail} {
+        set strip [expr {$y - 10 - 14 * $tail - 11.2}]
+        via 1 $left $strip [expr {$left + 3}] [expr {$strip + 1.6}]
+        via 1 [expr {$right - 3}] $strip $right [expr {$strip + 1.6}]
+    }
+
+    # dummies: every terminal on the supply edge
+    foreach {x edge} [list $quad_x $left [expr {$quad_x + 135}] [expr {$right - 3}]] {
+        rect metal1 [expr {min($x - 0.925, $edge)}] [expr {$y + 1.02}] [expr {max($x + 6.475, $edge + 3)}] [expr {$y + 1.46}]
+        rect metal1 [expr {min($x - 0.975, $edge)}] [expr {$y - 1.26}] [expr {max($x + 6.525, $edge + 3)}] [expr {$y - 1.02}]
+        rect metal1 $edge [expr {$y - 1.26}] [expr {$edge + 3}] [expr {$y + 1.46}]
+        via 1 $edge [expr {$y - 1.2}] [expr {$edge + 3}] [expr {$y + 1.4}]
+        rect metal2 [expr {min($x - 0.925, $edge)}] [expr {$y - 0.785}] [expr {max($x + 6.475, $edge + 3)}] [expr {$y + 0.77}]
+    }
+
+    for {set column 0} {$column < 4} {incr column} {
+        set xn [expr {$quad_x + 15 * (1 + 2 * $column)}]
+        set xp [expr {$xn + 15}]
+
+        # collectors up to their straps
+        rect metal1 [expr {$xn - 0.925}] [expr {$y + 1.02}] [expr {$xn + 6.475}] [expr {$y + 11.5}]
+        via 1 [expr {$xn - 0.9}] [expr {$y + 9.2}] [expr {$xn + 6.45}] [expr {$y + 11.3}]
+        via 2 [expr {$xn - 0.9}] [expr {$y + 9.2}] [expr {$xn + 6.45}] [expr {$y + 11.3}]
+        rect metal1 [expr {$xp - 0.925}] [expr {$y + 1.02}] [expr {$xp + 6.475}] [expr {$y + 8}]
+        via 1 [expr {$xp - 0.9}] [expr {$y + 5.7}] [expr {$xp + 6.45}] [expr {$y + 7.8}]
+        via 2 [expr {$xp - 0.9}] [expr {$y + 5.7}] [expr {$xp + 6.45}] [expr {$y + 7.8}]
+
+        # base stubs carry the switch ports
+        foreach {x polarity} [list $xn p $xp n] {
+            rect metal1 [expr {$x - 0.975}] [expr {$y - 5.5}] [expr {$x + 6.525}] [expr {$y - 1.02}]
+            port_label s$column$bit$polarity metal1 [expr {$x}] [expr {$y - 5.3}] [expr {$x + 5.5}] [expr {$y - 3.5}]
+        }
+
+        # pair emitters joined on metal2 and taken to the column's emitter strap
+        set strap [expr {$xn - 3}]
+        rect metal2 $strap [expr {$y - 0.785}] [expr {$xp - 0.925}] [expr {$y + 0.77}]
+        set tail_y [expr {$y - 10 - 14 * 3}]
+        rect metal2 $strap [expr {$tail_y + 0.2}] [expr {$strap + 1.5}] [expr {$y + 0.77}]
+
+        # four tails under the pair, each with its own rppd
+        for {set tail 0} {$tail < 4} {incr tail} {
+            set xt [expr {$xn + 1}]
+            set yt [expr {$y - 10 - 14 * $tail}]
+            place npn13G2_nx10 $xt $yt
+
+            # collector to the emitter strap
+            rect metal1 [expr {$xt - 4}] [expr {$yt + 0.2}] [expr {$xt - 1.2}] [expr {$yt + 2.5}]
+            rect metal1 [expr {$xt - 1.2}] [expr {$yt + 1.02}] [expr {$xt - 0.925}] [expr {$yt + 1.46}]
+            via 1 [expr {$xt - 4}] [expr {$yt + 0.2}] [expr {$xt - 2.5}] [expr {$yt + 2.5}]
+
+            # base to the column's bias strap
+            rect metal1 [expr {$xt + 18.2}] [expr {$yt - 2.5}] [expr {$xt + 22.5}] [expr {$yt - 0.2}]
+            rect metal1 [expr {$xt + 17.625}] [expr {$yt - 1.26}] [expr {$xt + 18.2}] [expr {$yt - 1.02}]
+            via 1 [expr {$xt + 21}] [expr {$yt - 2.5}] [expr {$xt + 22.5}] [expr {$yt - 0.2}]
+
+            # Each rppd sits right under its tail. The emitter strap of the cell is widened on
+            # Metal2 down over a Metal1 plate that carries the rppd head, with one via farm
+            # between them, so the joint stays short and wide.
+            set xr [expr {$xt + 6.325}]
+            set yr [expr {$yt - 9.3}]
+            place rppd_emitter $xr $yr
+            rect metal2 [expr {$xt - 0.925}] [expr {$yr + 5.13}] [expr {$xt + 17.575}] [expr {$yt + 0.77}]
+            rect metal1 [expr {$xt - 0.6}] [expr {$yr + 5.13}] [expr {$xt + 17.3}] [expr {$yt - 1.56}]
+            via 1 [expr {$xt - 0.4}] [expr {$yr + 5.33}] [expr {$xt + 17.1}] [expr {$yt - 1.76}]
+
+            # the benches probe each foot by its schematic name
+            set instance [expr {$bit eq "c" ? "xcarry" : "xbit$bit"}]
+            port_label ${instance}_foot${column}_[expr {$tail + 1}] metal1 \
+                [expr {$xt + 8}] [expr {$yt - 3.5}] [expr {$xt + 10}] [expr {$yt - 2.5}]
+
+            # rppd foot to a supply strip across the quad
+            rect metal1 $left [expr {$yt - 11.2}] $right [expr {$yr - 0.13}]
+        }
+    }
+
+    # The supply return of the rppd feet is in series with the 342 ohm degeneration, so each
+    # strip is tied to a Metal3 plate and, between the collector trunks, up to the TopMetal straps.
+    for {set tail 0} {$tail < 4} {incr tail} {
+        set yt [expr {$y - 10 - 14 * $tail}]
+        rect metal3 $left [expr {$yt - 11.2}] $right [expr {$yt - 5.0}]
+        for {set column 0} {$column < 4} {incr column} {
+            set xn [expr {$quad_x + 15 * (1 + 2 * $column)}]
+            via 1 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 9.63}]
+            via 2 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 9.63}]
+        }
+        foreach {x1 x2} $return_straps {
+            via 3 [expr {$x1 + 0.2}] [expr {$yt - 11.0}] [expr {$x2 - 0.2}] [expr {$yt - 5.2}]
+            via 4 [expr {$x1 + 0.2}] [expr {$yt - 11.0}] [expr {$x2 - 0.2}] [expr {$yt - 5.2}]
+            rect via5 [expr {$x1 + 0.6}] [expr {$yt - 10.6}] [expr {$x2 - 0.6}] [expr {$yt - 5.6}]
+        }
+    }
+}
+
+# supply return straps on TopMetal1 and TopMetal2 over the quads
+foreach {x1 x2} $return_straps {
+    foreach layer {metal6 metal7} {
+        rect $layer $x1 $lowest $x2 -12.0
+    }
+    rect via6 [expr {$x1 + 0.6}] [expr {$lowest + 0.6}] [expr {$x2 - 0.6}] -12.6
+}
+
+# bias straps run through every quad, supply edges join the rails
+set top_y [expr {-26.0 + 11.5}]
+for {set column 0} {$column < 4} {incr column} {
+    set x [expr {$quad_x + 15 * (1 + 2 * $column) + 22}]
+    rect metal2 $x $lowest [expr {$x + 1.5}] $top_y
+    port_label vb$column metal2 $x [expr {$top_y - 2}] [expr {$x + 1.5}] $top_y
+}
+foreach x [list [expr {$quad_x - 9}] [expr {$quad_x + 150}]] {
+    rect metal2 $x $lowest [expr {$x + 3}] [expr {-26.0 + 1.46}]
+}
+port_label vss metal2 [expr {$quad_x - 9}] [expr {$lowest + 1}] [expr {$quad_x - 6}] [expr {$lowest + 2.5}]
+
+gds write build/core.gds
+quit -noprompt
