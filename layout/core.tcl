@@ -213,7 +213,8 @@ foreach {net x width junction served} $trunks {
         set y1 [expr {[row_y $junction] + 25.0}]
         set y2 [expr {[row_y $junction] + 31.0}]
     }
-    rect metal4 $x $lowest $right [expr {$y2 + 0.1}]
+    set reach [expr {-26.0 - [tcl::mathfunc::max {*}$served] * $quad_pitch + 5.5}]
+    rect metal4 $x $reach $right [expr {$y2 + 0.1}]
     stack 4 [expr {$x + 0.2}] $y1 [expr {$right - 0.2}] $y2
     if {$net eq "outp" || $net eq "outn"} {
         port_label $net metal1 [expr {$x - 1}] -6.0 [expr {$right + 1}] -2.0
@@ -306,14 +307,15 @@ for {set quad 0} {$quad < 5} {incr quad} {
             via 1 [expr {$xt + 21}] [expr {$yt - 2.5}] [expr {$xt + 22.5}] [expr {$yt - 0.2}]
 
             # Each rppd sits right under its tail. The emitter strap of the cell is widened on
-            # Metal2 down over a Metal1 plate that carries the rppd head, with one via farm
-            # between them, so the joint stays short and wide.
+            # Metal2 over a Metal1 plate that carries the rppd head, with one via farm between
+            # them. Both plates reach half way down over the rppd body, so the current reaches
+            # the 4 um head from both sides. The foot plate takes the lower half.
             set xr [expr {$xt + 6.325}]
             set yr [expr {$yt - 9.3}]
             place rppd_emitter $xr $yr
-            rect metal2 [expr {$xt - 0.925}] [expr {$yr + 5.13}] [expr {$xt + 17.575}] [expr {$yt + 0.77}]
-            rect metal1 [expr {$xt - 0.6}] [expr {$yr + 5.13}] [expr {$xt + 17.3}] [expr {$yt - 1.56}]
-            via 1 [expr {$xt - 0.4}] [expr {$yr + 5.33}] [expr {$xt + 17.1}] [expr {$yt - 1.76}]
+            rect metal2 [expr {$xt - 0.925}] [expr {$yt - 6.65}] [expr {$xt + 17.575}] [expr {$yt + 0.77}]
+            rect metal1 [expr {$xt - 0.6}] [expr {$yt - 6.65}] [expr {$xt + 17.3}] [expr {$yt - 1.56}]
+            via 1 [expr {$xt - 0.4}] [expr {$yt - 6.45}] [expr {$xt + 17.1}] [expr {$yt - 1.76}]
 
             # the benches probe each foot by its schematic name
             set instance [expr {$bit eq "c" ? "xcarry" : "xbit$bit"}]
@@ -332,8 +334,8 @@ for {set quad 0} {$quad < 5} {incr quad} {
         rect metal3 $left [expr {$yt - 11.2}] $right [expr {$yt - 5.0}]
         for {set column 0} {$column < 4} {incr column} {
             set xn [expr {$quad_x + 15 * (1 + 2 * $column)}]
-            via 1 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 9.63}]
-            via 2 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 9.63}]
+            via 1 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 7.15}]
+            via 2 [expr {$xn - 1.0}] [expr {$yt - 11.0}] [expr {$xn + 21.5}] [expr {$yt - 7.15}]
         }
         foreach {x1 x2} $return_straps {
             via 3 [expr {$x1 + 0.2}] [expr {$yt - 11.0}] [expr {$x2 - 0.2}] [expr {$yt - 5.2}]

@@ -8,9 +8,9 @@ view.load_layout(input, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 
-# Text, marker and heat layers clutter a picture of this size, and the TopMetal supply straps
-# would hide the ladder units under them.
-hidden = {63, 24, 51, 52, 26, 111, 128, 125, 126, 133, 134}
+# Text, marker and heat layers clutter a picture of this size, and the Via2 to Via4 farms, Metal5 plates
+# and TopMetal straps would hide the devices under them.
+hidden = {63, 24, 51, 52, 26, 111, 128, 125, 126, 133, 134, 29, 49, 66, 67}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
