@@ -142,8 +142,17 @@ SOA messages of the MOS models during Newton steps
 The PSP models print their SOA messages at every evaluation, including the Newton steps of an operating-point
 search and of each DC sweep point. A slopes run at tt printed 93 messages (hv PMOS Vdb of 1.73 V, LV NMOS Vgd of
 1.60 V) while the solved sweep points never pass 1.42 V and 1.20 V on those devices. ``scripts/soa.py`` counts
-MOS messages only after the first solved operating point, which removes the operating-point search. It cannot
-tell a Newton step of a later sweep point from a solved one, so the static benches still count such messages.
+MOS messages only after the first solved operating point, which removes the operating-point search, but it
+cannot tell a Newton step of a later sweep point from a solved one.
+
+The linearity and slopes benches therefore read the voltages themselves. Each deck writes every node at every
+sweep step (``.save nointernals``, four decimals, about 12 MB a run), and ``scripts/static_soa.py`` takes the
+PDK's MOS and HBT instances and their nodes from the run's own netlist, so an extracted core is read the same
+way. At the 64 whole steps it compares the terminal voltages with the PDK's model cards (``VGS_MAX`` to
+``VSB_MAX`` of the PSP cards, ``vbe_max``, ``vbc_max`` and ``vce_max`` of npn13G2) and prints ``soa_warnings``
+with the least margin of each class. The least margins over both benches were 0.10 V (npn13G2 Vce, slow_cold)
+and 0.045 V (hv PMOS Vdb, fast_cold) in ``signoff sim`` runs of the schematic with no mismatch.
+``scripts/soa.py`` now counts messages in transients only.
 
 Junction areas of the MOS devices
 ---------------------------------
@@ -151,3 +160,190 @@ Junction areas of the MOS devices
 The leaf cells leave ``as``, ``ad``, ``ps`` and ``pd`` unset. The PDK's MOS subcircuits compute them from ``w``
 and ``ng`` whenever ``as`` is zero, so every MOS is simulated with junction areas. A value given by hand would be
 used as it stands and would not follow the finger count.
+
+A column low at every pin code
+------------------------------
+
+The slope error was first read with each column against its own slope at pin code 3. A column whose current is
+low at every pin code then cancels out, and the planted bias fault (one of the 21 column-2 reference instances
+with half its emitter resistor) read 0.94 % at tt. Each column is now read against the mean slope of all four
+at pin code 3, as the programmed ratio between columns, and the same fault reads 3.55 %, 3.68 %, 3.87 % and
+3.46 % at tt, slow_cold, slow_hot and fast_cold (``signoff sim`` of the slopes bench on a patched copy,
+schematic). The fault-free figure is 0.59 % at tt.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/core.tcl`` in Magic from the PDK's own devices. ``sg13g2_pr.gds`` holds only an
+Nx=1 npn13G2, and splitting the Nx=4 switches and Nx=10 tails into single-emitter copies would multiply the
+device count of the whole-circuit transients. ``layout/devices.py`` therefore writes the PDK's KLayout PCells
+(npn13G2 with Nx=4 and Nx=10, the rsil unit and the rppd emitter resistor) into a GDS, which Magic reads after
+``gds readonly true``. In each quad the four columns' pairs sit side by side in the order 0 1 2 3 with a dummy
+switch at both ends, and the four tails of each pair sit under it, each with its rppd right below. The dummies
+stay in the extracted netlist (ten npn13G2 with every terminal on VSS and two rsil from VCC to VCC) and are
+dropped by LVS.
+
+The first cut wired the rppd feet to VSS through 3 um wide Metal2 edges to one label at the bottom left. A rough
+lumped model of that return gave a full scale 32 % low, 0.48 LSB of INL and 0.62 LSB of DNL, none of which the
+capacitance-only extraction would show. The feet now return through Metal1 strips, a Metal3 plate per tail row
+and TopMetal straps over all five quads.
+
+Ladder and emitter wiring resistance
+------------------------------------
+
+The extraction of the drawn core holds capacitance only, so no simulation sees the resistance of
+its wiring. We draw the ladder so that its joints stay near 0.1 % of a 25 ohm unit (25 mohm), and
+check what is left with worked figures and a scratch simulation.
+
+Each ladder side has its 11 units and 12 dummies in five rows on a 4.35 um half-pitch grid, all
+upright, with a dummy at both ends of every row and OUTN mirrored from OUTP. Units that share a
+node face each other end to end across a 0.3 um poly gap, and the joint is a Metal1 plate over both
+heads that reaches 8 um over the bodies. At a node with three heads (n0, n1, n2) one unit faces the
+halves of the two others, and the plate also carries Metal2 and Metal3 with via farms. A single row
+of side-by-side bars would need lateral bridges and Metal2 links instead, which came to 67 mohm and
+about 0.4 ohm in the first cut. Every supply head faces a Metal1 plate with Metal1 to Metal5 via
+farms, and the plates are tied by TopMetal1 and TopMetal2 straps. R5 is the one leg that hangs from
+the bottom of the array, because the legs of n1 and n2 cannot both hang from the top.
+
+Each rppd sits right under its tail. The cell's Metal2 emitter strap is widened over a Metal1 plate
+that carries the rppd head, with one Via1 farm of 185 cuts between them. The rppd feet return
+through Metal1 strips, a Metal3 plate per tail row and TopMetal straps that run between the
+collector trunks over all five quads.
+
+The figures come from a finite-difference solution of the metal sheets, with each contact bar
+injecting its current evenly, and the sheet and via values of the kit's Magic extraction file.
+Via1 to Via4 count 9 ohm a cut (20 ohm at the high-end corner) and TopVia1 2.2 ohm (4.0 ohm).
+
+==============================================================  ==========  ================
+Path                                                             typ (mohm)  high-end (mohm)
+==============================================================  ==========  ================
+End-to-end joint inside a 2R leg (R1-R2, R3-R4, R5-R6, R7-R8)     7.6         9.3
+Three-head node, single head to either head of the pair           23.8        31.3
+Three-head node, between the two heads of the pair                49.2        66.6
+Supply heads R1 and R3 to the TopMetal straps                     37          59
+Supply head R7 to the top of the TopMetal straps                  57          89
+Supply head R5 to the top of the TopMetal straps                  70          104
+Tail emitter strap to its rppd head                               107         182
+rppd foot to the TopMetal return, per tail (hand estimate)        190 to 230  400 to 470
+==============================================================  ==========  ================
+
+The two node figures give a star of about 25 mohm (33 mohm) for each head of the pair and about
+zero for the single head. The Via1 cuts inside the npn13G2 cell (80 cuts, 0.11 ohm) belong to the
+kit cell and are not counted. The collector trunks and the switch emitter nodes are fed by current
+sources, so their resistance does not matter, and the wire from n3 to the load is in series with
+the load, which leaves the binary weights unchanged.
+
+The paths above 25 mohm were checked in simulation. A scratch copy of the extracted core netlist
+got every figure of the table as a resistor at its device terminal, and a static sweep of all 64
+codes at tt (equal nominal currents, 50 ohm loads) was compared with the unmodified netlist.
+
+=====================================  ===============  ================  ================
+Resistors inserted                     Full scale       INL change (LSB)  DNL change (LSB)
+=====================================  ===============  ================  ================
+Ladder and tail emitter, typ           +0.06 %          0.003             0.006
+Ladder, tail emitter and return, typ   -0.22 %          0.005             0.009
+Ladder and tail emitter, high-end      +0.08 %          0.005             0.009
+Ladder, tail emitter and return,       -0.31 %          0.007             0.013
+high-end
+=====================================  ===============  ================  ================
+
+The ladder is therefore not one row of side-by-side bars, as first planned, but five rows of upright units on
+each side, every row with a dummy at both ends. The upper metal over the unit ends is not the same for every unit
+(Metal2 and Metal3 at the nodes, Metal2 to Metal5 at the supply heads, Metal1 alone inside the 2R legs). Its
+effect on matching has not been measured.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI,
+with ``signoff sim --samples 0`` on 2026-12-20 (schematic, except ``core_static``, which simulates the
+extracted core). Temperature is 27 C and VCC 2.5 V where the column does not say otherwise. Every row and budget
+holds at the six crossings asked for. A seventh case, fast and hot at the high supply, breaks the PDK's hv PMOS
+drain-bulk limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss/wcs, bcs RC
+     - ff/bcs, wcs RC
+     - ff/bcs, 85 C, 2.375 V
+     - ss/wcs, 0 C, 2.625 V
+     - ss MOS, bcs HBT, typ RC
+     - ff MOS, wcs HBT, typ RC
+     - ff/bcs, 85 C, 2.625 V
+   * - encoder errors (0), least tail drain V (at least 0.4)
+     - 0, 0.638
+     - 0, 0.686
+     - 0, 0.661
+     - 0, 0.720
+     - 0, 0.688
+     - 0, 0.636
+     - 0, 0.908
+   * - burst code errors (0), power mW at pin code 7
+     - 0, 681
+     - 0, 701
+     - 0, 660
+     - 0, 724
+     - 0, 696
+     - 0, 686
+     - 0, 739
+   * - full scale Vppd (at least 0.7)
+     - 0.821
+     - 0.975
+     - 0.918
+     - 0.915
+     - 0.913
+     - 0.889
+     - 0.922
+   * - switch Vce V, pin code 3 (at most 1.5)
+     - 1.359
+     - 1.457
+     - 1.298
+     - 1.492
+     - 1.398
+     - 1.417
+     - 1.309
+   * - slope error % (at most 3)
+     - 0.82
+     - 0.48
+     - 0.72
+     - 0.65
+     - 0.51
+     - 0.78
+     - 0.87
+   * - on-switch Vbc V (at most 0.31), tail Vce V (at least 0.4)
+     - 0.124, 0.860
+     - 0.165, 0.699
+     - 0.194, 0.788
+     - 0.096, 0.795
+     - 0.135, 0.788
+     - 0.118, 0.774
+     - 0.185, 1.026
+   * - static SOA counts, linearity and slopes (0), least margin V
+     - 0, 0, 0.151
+     - 0, 0, 0.125
+     - 0, 0, 0.203
+     - 0, 0, 0.088
+     - 0, 0, 0.172
+     - 0, 0, 0.162
+     - 0, 192, -0.046
+   * - ``core_static`` full scale Vppd (at least 0.7), extracted
+     - 0.803
+     - 0.950
+     - 0.899
+     - 0.890
+     - 0.894
+     - 0.865
+     - 0.900
+
+At ff/bcs, 85 C and 2.625 V every hv PMOS output of the column mirrors reaches a drain-bulk voltage of 1.646 V at
+pin code 0, against the PDK's ``VDB_MAX`` of 1.6 V. Its bulk is tied to its source, so Vdb is its Vsd, which is
+largest at the lowest current, the highest supply and the lowest reference Vbe. A drain resistor would fix that
+case, but its drop grows with current and would take the headroom that pin code 7 needs at slow_cold, where the
+output has only 0.74 V of Vsd. A cascode with its own bias is the likely fix and is not built, so the case is
+listed in signoff/pending. It sits at no sign-off corner, which is why no row caught it.
+
+Two budgets come close at the crossings without a row to see them. With every pin at 7 the carry switch that is
+off reaches 1.512 V of Vce at ss/wcs, 0 C and 2.625 V (the budget is 1.5 V, the PDK's vce_max 1.6 V), and the
+burst bench draws 724 mW there. The power limit is stated at typical, where the burst bench reads 692 mW.

@@ -43,14 +43,13 @@ Findings of the plan review
      - Switch bases one Vbe below VCC put the switches above the PDK's vce_max of 1.6 V.
      - medium
      - A pre-driver with rppd loads and a common-mode rppd sets the switch bases at VCC - 0.6 V and VCC - 0.9 V.
-     - SOA warnings counted in every bench (own ``soa_*`` rows) and the own row ``switch_vce`` on
-       ``linearity``. The SOA rows of ``linearity`` and ``slopes`` are open (signoff/pending), and the slow_hot
-       transfer run gives no figure yet.
+     - SOA warnings counted in every transient and the PDK's limits read at the solved points of the static
+       benches (own ``soa_*`` rows), and the own row ``switch_vce`` on ``linearity``.
    * - 5
      - LV NMOS tails and sinks one Vbe below VCC saw 1.75 V at fast_cold, above their 1.6 V limit.
      - high
      - Every CML tail and follower sink is an hv NMOS.
-     - SOA warnings counted in every bench at every corner, with the same open items as finding 4.
+     - The own ``soa_*`` rows at every corner, as for finding 4.
    * - 6
      - A slave latch clocked in phase with its master is caught on a weight-8 bit but can escape on a weight-1 bit.
      - medium
@@ -168,7 +167,7 @@ Findings on the first build and the plan for the drawn core
      - The leaf schematics were drawn by a program from device lists, so the device list was the real source.
      - medium
      - The schematics become the sources and the generator goes.
-     - Owed: the redrawn schematics and their netlist comparison (listed in signoff/pending).
+     - Owed: the redrawn schematics and their netlist comparison, which come with the model and register build.
    * - 18
      - The output carries a clock-rate ripple of about 1.2 LSB at a static code, which no locked row sees.
      - medium
