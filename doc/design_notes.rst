@@ -205,10 +205,11 @@ about 0.4 ohm in the first cut. Every supply head faces a Metal1 plate with Meta
 farms, and the plates are tied by TopMetal1 and TopMetal2 straps. R5 is the one leg that hangs from
 the bottom of the array, because the legs of n1 and n2 cannot both hang from the top.
 
-Each rppd sits right under its tail. The cell's Metal2 emitter strap is widened over a Metal1 plate
-that carries the rppd head, with one Via1 farm of 185 cuts between them. The rppd feet return
-through Metal1 strips, a Metal3 plate per tail row and TopMetal straps that run between the
-collector trunks over all five quads.
+Each rppd sits right under its tail. The Metal1 plate that carries the rppd head, with the cell's Metal2
+emitter strap over it and a Via1 farm between them, reaches half way down over the rppd body, so the current
+reaches the 4 um head from both sides. The foot takes the lower half of the body in the same way, with Via1 and
+Via2 farms up to a Metal3 strip across the tail row, and the strips return through TopMetal straps that run
+between the collector trunks over all five quads.
 
 The figures come from a finite-difference solution of the metal sheets, with each contact bar
 injecting its current evenly, and the sheet and via values of the kit's Magic extraction file.
@@ -223,8 +224,8 @@ Three-head node, between the two heads of the pair                49.2        66
 Supply heads R1 and R3 to the TopMetal straps                     37          59
 Supply head R7 to the top of the TopMetal straps                  57          89
 Supply head R5 to the top of the TopMetal straps                  70          104
-Tail emitter strap to its rppd head                               107         182
-rppd foot to the TopMetal return, per tail (hand estimate)        190 to 230  400 to 470
+Tail emitter strap to its rppd head                               62          100
+rppd foot to the TopMetal return, per tail (second layout)        257 to 296
 ==============================================================  ==========  ================
 
 The two node figures give a star of about 25 mohm (33 mohm) for each head of the pair and about
@@ -233,24 +234,59 @@ kit cell and are not counted. The collector trunks and the switch emitter nodes 
 sources, so their resistance does not matter, and the wire from n3 to the load is in series with
 the load, which leaves the binary weights unchanged.
 
-The paths above 25 mohm were checked in simulation. A scratch copy of the extracted core netlist
-got every figure of the table as a resistor at its device terminal, and a static sweep of all 64
-codes at tt (equal nominal currents, 50 ohm loads) was compared with the unmodified netlist.
+The foot figure was solved for the second layout, whose foot farms were smaller, so it bounds the present one
+from above. Every path that is left above 25 mohm starts at a contact bar in Metal1. With Metal2 taken as ideal,
+Metal1 and the Via1 farm alone give 21 mohm for a supply head, 50 mohm for the rppd head and 57 mohm for the
+rppd foot (typ), and more upper metal over the three-head node gives 48.9 mohm between the pair heads against
+49.2. The two node figures give a star of about 25 mohm (33 mohm) for each head of the pair. The tail figures are
+in series with the 342 ohm degeneration, where 0.1 % is 342 mohm.
+
+Three layouts were solved against the 25 mohm figure. The first (one row of side-by-side units, Metal2 links)
+had 67 mohm bridges and 0.4 ohm series links. The second is the ladder described above. The third brought the
+tail emitter from 107 to 62 mohm, which is kept, and the foot return to 108 to 121 mohm with Metal5 plates and
+TopMetal straps over the collector trunks, which is not kept, because every fF over a trunk loads a ladder node
+(see the next section). The ladder and supply-head paths stay above 25 mohm in every attempt, at the floors given
+above, so the figure is listed as not met in signoff/pending.
+
+The paths above 25 mohm were checked in simulation. A scratch copy of the extracted core netlist got the solved
+figures as resistors at their device terminals, and a static sweep of all 64 codes at tt (equal nominal
+currents, 50 ohm loads) was compared with the unmodified netlist (full scale 0.88287 V, INL 0.0004 LSB).
 
 =====================================  ===============  ================  ================
 Resistors inserted                     Full scale       INL change (LSB)  DNL change (LSB)
 =====================================  ===============  ================  ================
-Ladder and tail emitter, typ           +0.06 %          0.003             0.006
-Ladder, tail emitter and return, typ   -0.22 %          0.005             0.009
-Ladder and tail emitter, high-end      +0.08 %          0.005             0.009
-Ladder, tail emitter and return,       -0.31 %          0.007             0.013
-high-end
+Ladder and tail emitter, typ           +0.07 %          0.003             0.006
+Ladder, tail emitter and the second    -0.24 %          0.005             0.009
+layout's foot return, typ
 =====================================  ===============  ================  ================
 
-The ladder is therefore not one row of side-by-side bars, as first planned, but five rows of upright units on
+The ladder is not one row of side-by-side bars, as first planned, but five rows of upright units on
 each side, every row with a dummy at both ends. The upper metal over the unit ends is not the same for every unit
 (Metal2 and Metal3 at the nodes, Metal2 to Metal5 at the supply heads, Metal1 alone inside the 2R legs). Its
 effect on matching has not been measured.
+
+Ladder node capacitance of the drawn core
+-----------------------------------------
+
+The first whole run with the extracted core (``.ci/run`` on a clean clone of the commit that drew it) missed
+codes that the schematic had converted: 4 at tt and 18 at slow_hot in the transfer bench and 3 in the burst
+bench. Every miss was a sample after a step of 42 or 63 codes that read 0.4 to 0.9 LSB short of its level, so
+the output settled more slowly. The extraction gave the ladder nodes 200 to 334 fF each (n0 the most, the
+output nodes 200 fF), where the schematic had carried an estimate of 40 fF. Each Metal4 collector trunk ran the
+full height of the five quads whatever quad it served, so the output trunk, which serves only the top quad, ran
+400 um past quads that it never touches, and the trunks of n0 and n1 ran side by side at 0.4 um.
+
+Each trunk now ends at the lowest quad that it serves. The output nodes fell to 78 to 83 fF, n2 to 130, n1 to
+183 and n0 to 255 fF, and the transfer bench converted every code at all four corners (``signoff sim``,
+extracted core). The first sample after a long run of code 0 then reads 0.28 LSB short at tt and 0.50 LSB short
+at slow_hot, so the settling margin of that sample is gone at slow_hot.
+
+The extracted core also costs SFDR. At slow_hot the spectrum bench reads 40.2 dBc with the extracted core,
+45.7 dBc on the schematic with no wiring load, 45.7 dBc with 34 fF added on every switch emitter node (the
+extracted figure) and 44.0 dBc with the earlier 40 fF estimate on the ladder nodes (``signoff sim`` runs). The
+largest spurs sit in bins 63 and 53, which are the 11th and 7th harmonics folded, so the loss comes from
+code-dependent settling of the heavier ladder nodes, not from the switch emitters. The limit of 38 dBc is met,
+and the stretch goal of 45 dBc is not at slow_hot.
 
 Crossed corners
 ---------------

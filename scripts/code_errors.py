@@ -87,8 +87,9 @@ def measure(time, vdiff, codes, launch, period):
     return {"code_errors": int(np.count_nonzero(decoded != judged)), "latency_cycles": latency}
 
 
-def main(argv=None):
-    parser = waves.Parser(description=__doc__)
+def read_run(argv, description):
+    """Time, vdiff, codes, launch and period of a whole-circuit run, from the command line."""
+    parser = waves.Parser(description=description)
     parser.add_argument("--wave", required=True)
     parser.add_argument("--codes", required=True)
     parser.add_argument("--launch", type=float, required=True, help="time of code 0 at the D pins, s")
@@ -100,7 +101,11 @@ def main(argv=None):
         raise InputError(f"--launch must be a time of 0 or more, not {args.launch}")
     codes = waves.read_codes(args.codes)
     time, vdiff = waves.read_wave(args.wave)
-    return measure(time, vdiff, codes, args.launch, args.period)
+    return time, vdiff, codes, args.launch, args.period
+
+
+def main(argv=None):
+    return measure(*read_run(argv, __doc__))
 
 
 if __name__ == "__main__":

@@ -40,19 +40,7 @@ def measure(time, vdiff, codes, launch, period):
 
 
 def main(argv=None):
-    parser = waves.Parser(description=__doc__)
-    parser.add_argument("--wave", required=True)
-    parser.add_argument("--codes", required=True)
-    parser.add_argument("--launch", type=float, required=True, help="time of code 0 at the D pins, s")
-    parser.add_argument("--period", type=float, required=True, help="sample period, s")
-    args = parser.parse_args(argv)
-
-    waves.positive("--period", args.period)
-    if not np.isfinite(args.launch) or args.launch < 0:
-        raise InputError(f"--launch must be a time of 0 or more, not {args.launch}")
-    codes = waves.read_codes(args.codes)
-    time, vdiff = waves.read_wave(args.wave)
-    return measure(time, vdiff, codes, args.launch, args.period)
+    return measure(*code_errors.read_run(argv, __doc__))
 
 
 if __name__ == "__main__":
