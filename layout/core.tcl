@@ -189,39 +189,124 @@ set quad_x 48.725
 set quad_pitch 79.0
 set quads {3 2 1 0 c}
 
-# Collector trunks on Metal4 from each quad's collector strap to its ladder node. The switches are
-# current sources, so the trunks and their via stacks add nothing to the ladder's resistance.
-# net, left edge, width, landing junction, quads served (P side; N mirrored)
+# Collector trunks. A static code can steer a node's whole current into one trunk, so the path is
+# sized for DC at the largest pin code. The trunks run on TopMetal1 from their quads up to their
+# junctions, in the band the return straps leave free and through a gap in supply strap B.
+# outp and outn stay next to their quad, on Metal4 doubled by Metal5.
+# net, TopMetal1 left edge and width (none for outp), Metal4 left edge and width (outp only),
+# junction, quads served (P side; N mirrored)
 set trunk_table {
-    p0   98.4 2.3 2 {3 4}
-    p1   95.0 3.0 3 {2}
-    p2  107.6 3.0 4 {1}
-    outp 101.1 3.0 5 {0}
+    p0    100.0 2.6     {}  {}  2 {3 4}
+    p1    96.25 2.1     {}  {}  3 {2}
+    p2    107.4 2.1     {}  {}  4 {1}
+    outp    {}  {}   103.1 3.8  5 {0}
 }
 set mirror_net {p0 n0 p1 n1 p2 n2 outp outn}
 set lowest [expr {-26.0 - 4 * $quad_pitch - 67}]
-set trunks {}
-foreach {net left width junction served} $trunk_table {
-    lappend trunks $net $left $width $junction $served
-    lappend trunks [dict get $mirror_net $net] [expr {2 * $centre - $left - $width}] $width $junction $served
+proc mirror_x {left width} {
+    if {$left eq ""} { return "" }
+    return [expr {2 * $::centre - $left - $width}]
 }
-foreach {net x width junction served} $trunks {
-    set right [expr {$x + $width}]
+set trunks {}
+foreach {net top_left top_width left width junction served} $trunk_table {
+    lappend trunks $net $top_left $top_width $left $width $junction $served
+    lappend trunks [dict get $mirror_net $net] [mirror_x $top_left $top_width] $top_width \
+        [mirror_x $left $width] $width $junction $served
+}
+
+# TopMetal1 trunks take their band out of strap B and the bridge, up to 1.64 um above their top
+set band_left [expr {96.25 - 1.64}]
+set clearings {}
+foreach {net top_x top_width x width junction served} $trunks {
+    if {$top_x eq ""} continue
+    set top_right [expr {$top_x + $top_width}]
+    set top [expr {[lindex [junction_y $junction] 1] + 1.9}]
+    if {[string index $net 0] eq "p"} {
+        box [expr {$band_left - 0.6}] $lowest [expr {$top_right + 2.24}] $top
+    } else {
+        box [expr {$top_x - 2.24}] $lowest [expr {2 * $centre - $band_left + 0.6}] $top
+    }
+    erase via6
+    erase via5
+}
+foreach {net top_x top_width x width junction served} $trunks {
+    if {$top_x eq ""} continue
+    set top_right [expr {$top_x + $top_width}]
+    set side [expr {[string index $net 0] eq "p" ? "p" : "n"}]
+    set y2 [expr {[lindex [junction_y $junction] 1] - 0.5}]
+    if {$side eq "p"} {
+        set clear [list $band_left [expr {$top_right + 1.64}]]
+    } else {
+        set clear [list [expr {$top_x - 1.64}] [expr {2 * $centre - $band_left}]]
+    }
+    lassign $clear clear_left clear_right
+    set clear_top [expr {$y2 + 1.8}]
+
+    # Erasing a TopVia leaves holes in both its metals, so the strap metals are painted back
+    # over the margin before TopMetal1 itself is cleared.
+    if {$side eq "p"} {
+        set strap_span [list [expr {$origin_p + 10.5}] [expr {$centre - 1.1}]]
+        set notch_span [list [expr {[unit_x p 4] + 0.2}] [expr {$centre - 0.6}]]
+        set bridge_span [list [expr {$spine_left + 0.2}] [expr {$centre - 1.1}]]
+    } else {
+        set strap_span [list [expr {$centre + 1.1}] [expr {$centre - $origin_p + $centre - 10.5}]]
+        set notch_span [list [expr {$centre + 0.6}] [expr {[unit_x n 4] + 7.8}]]
+        set bridge_span [list [expr {$centre + 1.1}] [expr {$spine_right - 0.2}]]
+    }
+    set margin_left [expr {$clear_left - 0.6}]
+    set margin_right [expr {$clear_right + 0.6}]
+    set margin_top [expr {$clear_top + 0.6}]
+    foreach {span layers y1 y2} [list \
+        $strap_span {metal6 metal7} [expr {$bus_bottom + 0.2}] [expr {$top_top - 0.2}] \
+        $bridge_span {metal6 metal7} [expr {$bus_bottom + 0.2}] [expr {$bus_bottom + 8.0}] \
+        $notch_span {metal5} [expr {$notch_bottom + 0.2}] [expr {$farm_top + 0.1}]] {
+        set left [expr {max([lindex $span 0], $margin_left)}]
+        set right [expr {min([lindex $span 1], $margin_right)}]
+        set top [expr {min($y2, $margin_top)}]
+        if {$left >= $right || $y1 >= $top} continue
+        foreach layer $layers {
+            rect $layer $left $y1 $right $top
+        }
+    }
+    lappend clearings $clear_left $clear_right $clear_top
+}
+foreach {clear_left clear_right clear_top} $clearings {
+    box $clear_left $lowest $clear_right $clear_top
+    erase metal6
+}
+foreach {net top_x top_width x width junction served} $trunks {
+    set side [expr {[string index $net 0] eq "p" || $net eq "outp" ? "p" : "n"}]
+    set lowest_quad [expr {-26.0 - [tcl::mathfunc::max {*}$served] * $quad_pitch}]
+    set reach [expr {$lowest_quad + ($side eq "p" ? 2.0 : 9.0)}]
+
+    # junction stack over the node plate
     if {$junction == $rows} {
         set y1 -8.0; set y2 -3.0
     } else {
-        set y1 [expr {[row_y $junction] + 25.0}]
-        set y2 [expr {[row_y $junction] + 31.0}]
+        lassign [junction_y $junction] plate_bottom plate_top
+        set y1 [expr {$plate_bottom + 0.5}]
+        set y2 [expr {$plate_top - 0.5}]
     }
-    set reach [expr {-26.0 - [tcl::mathfunc::max {*}$served] * $quad_pitch + 5.5}]
-    rect metal4 $x $reach $right [expr {$y2 + 0.1}]
-    stack 4 [expr {$x + 0.2}] $y1 [expr {$right - 0.2}] $y2
-    if {$net eq "outp" || $net eq "outn"} {
-        port_label $net metal1 [expr {$x - 1}] -6.0 [expr {$right + 1}] -2.0
+
+    if {$top_x eq ""} {
+        set right [expr {$x + $width}]
+        stack 4 [expr {$x + 0.2}] $y1 [expr {$right - 0.2}] $y2
+        foreach layer {metal4 metal5} {
+            rect $layer $x $reach $right [expr {$y2 + 0.1}]
+        }
+        via 4 [expr {$x + 0.2}] $y1 [expr {$right - 0.2}] $y2
+        port_label $net metal1 [expr {$x + 0.5}] -6.0 [expr {$right - 0.5}] -2.0
+        continue
     }
+
+    set top_right [expr {$top_x + $top_width}]
+    stack 4 [expr {$top_x + 0.2}] $y1 [expr {$top_right - 0.2}] $y2
+    via 4 [expr {$top_x + 0.2}] $y1 [expr {$top_right - 0.2}] $y2
+    rect metal6 $top_x $reach $top_right [expr {$y2 + 0.1}]
+    rect via5 [expr {$top_x + 0.32}] [expr {$y1 + 0.1}] [expr {$top_right - 0.32}] [expr {$y2 - 0.1}]
 }
 
-# TopMetal straps of the supply return, in the Metal4 gaps between the collector trunks
+# TopMetal straps of the supply return, clear of the trunk band where the collector trunks run on TopMetal1
 set return_straps {40.0 68.8 71.0 94.6 111.4 128.8 145.6 169.8 172.0 201.5}
 
 for {set quad 0} {$quad < 5} {incr quad} {
@@ -234,16 +319,37 @@ for {set quad 0} {$quad < 5} {incr quad} {
         place npn13G2_nx4 [expr {$quad_x + 15 * $position}] $y
     }
 
-    # collector straps on metal3: P collectors below, N collectors above
-    rect metal3 30 [expr {$y + 5.5}] 192 [expr {$y + 8}]
-    rect metal3 48 [expr {$y + 9}] 208 [expr {$y + 11.5}]
-    foreach {net x width junction served} $trunks {
+    # Collector straps on Metal3, P collectors below and N collectors above. Each strap widens
+    # towards its landing as the collector currents add up: 2.5 um past one collector, 4.5 um past
+    # two and 6 um past three.
+    rect metal3 [expr {$quad_x + 29.1}] [expr {$y + 5.5}] [expr {$quad_x + 126.6}] [expr {$y + 8}]
+    rect metal3 [expr {$quad_x + 13.9}] [expr {$y + 9}] [expr {$quad_x + 111.6}] [expr {$y + 11.5}]
+    foreach {net top_x top_width x width junction served} $trunks {
         if {[lsearch $served $quad] < 0} continue
-        set landing [expr {$x + $width - 0.2}]
-        if {[string index $net 0] eq "p" || $net eq "outp"} {
-            via 3 [expr {$x + 0.2}] [expr {$y + 5.7}] $landing [expr {$y + 7.8}]
+        if {$top_x eq ""} {
+            set land_left $x; set land_right [expr {$x + $width}]
         } else {
-            via 3 [expr {$x + 0.2}] [expr {$y + 9.2}] $landing [expr {$y + 11.3}]
+            set land_left $top_x; set land_right [expr {$top_x + $top_width}]
+        }
+        if {[string index $net 0] eq "p" || $net eq "outp"} {
+            set column_1 [expr {$quad_x + 66.6}]
+            set column_2 [expr {$quad_x + 96.6}]
+            rect metal3 [expr {$land_left - 0.1}] [expr {$y + 2.0}] $column_1 [expr {$y + 8}]
+            rect metal3 $column_1 [expr {$y + 3.5}] $column_2 [expr {$y + 8}]
+            set y1 [expr {$y + 2.2}]; set y2 [expr {$y + 7.8}]
+        } else {
+            set column_1 [expr {$quad_x + 44.0}]
+            set column_2 [expr {$quad_x + 74.0}]
+            rect metal3 $column_2 [expr {$y + 9}] [expr {$land_right + 0.1}] [expr {$y + 15}]
+            rect metal3 $column_1 [expr {$y + 9}] $column_2 [expr {$y + 13.5}]
+            set y1 [expr {$y + 9.2}]; set y2 [expr {$y + 14.8}]
+        }
+
+        # landing stack, down from TopMetal1 or from the Metal4 and Metal5 pair
+        via 3 [expr {$land_left + 0.2}] $y1 [expr {$land_right - 0.2}] $y2
+        via 4 [expr {$land_left + 0.2}] $y1 [expr {$land_right - 0.2}] $y2
+        if {$top_x ne ""} {
+            rect via5 [expr {$land_left + 0.32}] [expr {$y1 + 0.1}] [expr {$land_right - 0.32}] [expr {$y2 - 0.1}]
         }
     }
 
