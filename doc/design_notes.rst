@@ -288,6 +288,73 @@ largest spurs sit in bins 63 and 53, which are the 11th and 7th harmonics folded
 code-dependent settling of the heavier ladder nodes, not from the switch emitters. The limit of 38 dBc is met,
 and the stretch goal of 45 dBc is not at slow_hot.
 
+Collector path current density
+------------------------------
+
+Every switch of a column carries the column's unit current, 3.45 mA at pin code 7. A static code
+can steer all of a node's switches to one side, so the collector path is checked at DC against the
+limits of the process specification (11 years at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2 to
+Metal5, 15 mA/um on TopMetal1, 0.4 mA per Via1 to Via4 cut and 1.4 mA per TopVia1 cut. The P side
+is listed; the N side is its mirror image and has the same widths and cut counts. Cut counts are
+taken from the written GDS (``build/core.gds``) inside the trunk's own width, so vias of the node
+plates next to it are not counted.
+
+A Metal3 collector strap carries the collectors between its far end and the landing. The strap
+therefore widens in steps towards the landing (2.5, 4.5 and 6 um past one, two and three
+collectors). Node p0 serves the carry and bit 0 quads, so its trunk carries 27.6 mA while each of
+its two landings carries 13.8 mA.
+
+=====================================  =======  ==================  =========  ======
+Path                                   Current  Drawn               Limit      Margin
+=====================================  =======  ==================  =========  ======
+Collector finger, Metal1               3.45 mA  7.4 um              7.4 mA     2.14
+Collector Via1 and Via2, each          3.45 mA  60 cuts             24.0 mA    6.96
+Strap, Metal3, past one collector      3.45 mA  2.5 um              5.0 mA     1.45
+Strap, Metal3, past two collectors     6.9 mA   4.5 um              9.0 mA     1.30
+Strap, Metal3, past three collectors   10.35 mA 6.0 um              12.0 mA    1.16
+Landing Via3 and Via4, p1 and p2       13.8 mA  48 cuts             19.2 mA    1.39
+Landing Via3 and Via4, p0 (per quad)   13.8 mA  60 cuts             24.0 mA    1.74
+Landing TopVia1, p0, p1 and p2         13.8 mA  12 cuts             16.8 mA    1.22
+Landing Via3 and Via4, outp            13.8 mA  84 cuts             33.6 mA    2.43
+Trunk over the quads, TopMetal1, p0    27.6 mA  2.6 um              39.0 mA    1.41
+Trunk over the quads, TopMetal1, p1    13.8 mA  2.1 um              31.5 mA    2.28
+Trunk over the quads, TopMetal1, p2    13.8 mA  2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p0   27.6 mA  2.6 um              39.0 mA    1.41
+Trunk over the ladder, TopMetal1, p1   13.8 mA  2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p2   13.8 mA  2.1 um              31.5 mA    2.28
+Junction TopVia1, p0                   27.6 mA  36 cuts             50.4 mA    1.83
+Trunk, Metal4 and Metal5, outp         13.8 mA  3.8 um + 3.8 um     15.2 mA    1.10
+Junction Via1 and Via2, p0             27.6 mA  136 cuts            54.4 mA    1.97
+Junction Via3 and Via4, p0             27.6 mA  165 cuts            66.0 mA    2.39
+Junction Via3, p1                      13.8 mA  198 cuts            79.2 mA    5.74
+Junction Via3, p2                      13.8 mA  165 cuts            66.0 mA    4.78
+Junction Via1 to Via4, outp            13.8 mA  77 cuts             30.8 mA    2.23
+=====================================  =======  ==================  =========  ======
+
+The first cut ran the trunks on Metal4 at 2.3 to 3 um and the straps on Metal3 at 2.5 um, three to six
+times over the limit. The trunks now run on TopMetal1 from each trunk's lowest quad to its ladder junction, so
+supply strap B over the ladder gives up its TopMetal1 in the trunk band and keeps its TopMetal2. The supply-head
+figures of the previous section were solved before that change and do not include it. The table is the
+layout as drawn, with cut counts read from its GDS in a scratch run, and it is not a check that CI repeats. The
+TopVia1 cuts at the p1 and p2 junctions, where those trunks now arrive on TopMetal1, were not counted.
+
+The collector contacts inside the ``npn13G2`` PCell (four bar contacts of 1.65 um by 0.16 um per
+switch) are not covered by the specification's per-cut figure for square contacts and are not
+part of this table, and neither are the contact bars of the rsil and rppd heads. Both are the PDK's own
+cells, and their rating against the per-cut figure has not been checked.
+
+Planted retiming fault with the extracted core
+----------------------------------------------
+
+The retiming fault was first planted as the slave latch of the column 1 b3 flop clocked like its master. On the
+schematic core the burst bench then read 16 code errors, but with the extracted core the transient operating
+point of the faulty copy did not solve ('timestep too small' at the initial time point, in the clock
+receiver's input pair), and a run that stops is no catch. The fault is now planted as the master of that flop
+clocked like its slave, which puts the two latches in phase just the same, and the burst bench reads 16 code
+errors with the extracted core (``signoff sim`` on a patched copy, tt). The unfaulted macro solved its
+operating point in every run of this build, but the stop names the same clock receiver device as the earlier
+'timestep too small' stops, so its operating point is not robust.
+
 Crossed corners
 ---------------
 

@@ -54,7 +54,7 @@ Findings of the plan review
      - A slave latch clocked in phase with its master is caught on a weight-8 bit but can escape on a weight-1 bit.
      - medium
      - The planted fault goes on the column 1 b3 retiming flop.
-     - The ``retime_slave`` fault entry on the burst bench (finding 13).
+     - The ``retime_in_phase`` fault entry on the burst bench (finding 13).
    * - 7
      - A layout fault was assigned to LVS in a configuration of kind models, which runs no LVS.
      - high
@@ -145,7 +145,7 @@ Findings on the first build and the plan for the drawn core
      - A fault aimed at ``function_typ`` would rerun the whole transfer after the main phase of CI.
      - medium
      - A short whole-circuit bench at tt, ``burst``, toggles column 1 b3 and carries the retiming fault.
-     - The ``retime_slave`` fault entry on the own row ``burst_function``.
+     - The ``retime_in_phase`` fault entry on the own row ``burst_function``.
    * - 14
      - With every pin at 7 the macro draws about 693 mW, within 1 % of the power limit, and no row saw it.
      - medium

@@ -22,32 +22,64 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, no layout
-yet), from the runs named under the table. The limits are the specification's. `signoff run` in CI repeats every
-row at every corner and prints the full table into `build/signoff/twill_ladder/spec/table.md`.
+The figures below come from the CI run of this build (`.ci/run` on a clean clone of commit d2d931f, 2026-12-20).
+Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
+switch quads and ladders come from the capacitance-only extraction of its layout. The limits are the
+specification's. `signoff run` prints the full table into `build/signoff/twill_ladder/spec/table.md`.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
-| function_typ, function | transfer code_errors | 0 | 0 | no result (ngspice stops at 12.4 ns) | 0 | 0 |
-| power | transfer power_mw | 630 | 586 | | 673 | at most 700, judged at tt |
-| sfdr | spectrum sfdr_dbc | 45.7 | 45.7 | 44.1 | 45.8 | at least 38 (stretch 45) |
+| function_typ, function | transfer code_errors | 0 | 0 | 0 | 0 | 0 |
+| power | transfer power_mw, every pin at 3 | 630 | | | | at most 700, at tt |
+| sfdr | spectrum sfdr_dbc | 44.0 | 43.4 | 41.2 | 45.8 | at least 38 (stretch 45) |
 | | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | 45.7 | |
-| inl | linearity inl_lsb, worst of 20 samples | 0.29 | 0.25 | 0.31 | 0.29 | at most 0.5 |
-| dnl | linearity dnl_lsb, worst of 20 samples | 0.15 | 0.14 | 0.17 | 0.15 | at most 0.5 |
+| inl | linearity inl_lsb, worst of 20 samples | 0.19 | 0.16 | 0.21 | 0.19 | at most 0.5 |
+| dnl | linearity dnl_lsb, worst of 20 samples | 0.16 | 0.14 | 0.18 | 0.16 | at most 0.5 |
 | fullscale | linearity fullscale_vppd | 0.904 | 0.913 | 1.006 | 0.808 | at least 0.7 |
 | slopes | slopes slope_error_pct | 0.59 | 0.69 | 1.01 | 0.57 | at most 3 |
+| burst_function (own) | burst code_errors, every pin at 7 | 0 | | | | 0, at tt |
+| burst_power (own) | burst power_mw, every pin at 7 | 692 | | | | at most 700, at tt |
+| switch_vce (own) | linearity vce_max_switch, V | 1.41 | 1.48 | 1.41 | 1.37 | at most 1.5 |
+| switch_vbc (own) | slopes vbc_on_max, V | 0.13 | 0.11 | 0.27 | 0.10 | at most 0.31 |
+| tail_vce (own) | slopes tail_vce_min, V | 0.78 | 0.56 | 0.62 | 0.97 | at least 0.4 |
+| encoder_headroom (own) | encoder tail_drain_min_v, V | | 0.47 | | | at least 0.4, at slow_cold |
+| soa_* (own) | SOA counts of every bench | 0 | 0 | 0 | 0 | 0 |
+| | transfer ripple_lsb at static code 63 | 1.24 | 1.49 | 1.24 | 1.30 | |
+| | transfer latency_cycles | 1.44 | 1.50 | 1.55 | 1.36 | |
+| core_fullscale | core_static fullscale_vppd, extracted core alone | 0.883 | 0.888 | 0.971 | 0.794 | at least 0.7 |
 
-The transfer and spectrum figures come from the CI run of this build (`signoff run`, trapezoidal integration
-with `reltol=1e-4`), the linearity and slopes figures from `signoff sim` runs of the same cells. At slow_hot the
-transfer bench stops with 'timestep too small' in the clock receiver 12.4 ns into the run, so that corner has no
-code count yet (see `doc/design_notes.rst`). The transfer bench printed a latency of 1.44 cycles at tt, from the
-capturing clock crossing to the output's mid-step. The model and logic rows are not built yet and stand in
-`signoff/pending`, as do the rows that are not met.
+The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity and slopes
+benches read every MOS and HBT terminal voltage at the 64 solved codes against the PDK's limits. The clock-rate
+ripple at a static code has no limit. Its cause is in `doc/design_notes.rst`, as are the crossed corners, which
+were run once outside CI. The model and logic rows are not built yet and stand in `signoff/pending`, with the
+open items of this build. The largest INL and DNL of the 20 mismatch samples at each corner are shown. SFDR at
+slow_hot is 4.5 dB below the schematic's figure, because the extracted ladder nodes settle more slowly (design
+notes, ladder node capacitance of the drawn core).
 
-Run times at tt, one ngspice thread each, with eight runs sharing the machine: in the CI run (`reltol=1e-4`)
-transfer took 21 minutes and spectrum 27 minutes; earlier `signoff sim` runs at the default reltol took 14 and 11.
-Linearity and slopes take about 20 s a run and the encoder bench about 2 minutes. The transfer run is over the
-15 minutes at which it should be split, and it is not split yet.
+## Run time
+
+Each whole-circuit run takes about 5 to 6 minutes with one ngspice thread, so the whole CI run took 19 minutes
+on 8 cores. The times below are the wall times of each run in the CI run above, with eight runs sharing the
+machine.
+
+| Bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| transfer | 312 s | 360 s | 281 s | 354 s |
+| spectrum | 311 s | 367 s | 279 s | 381 s |
+| burst | 76 s | | | |
+| linearity, nominal run | 23 s | 30 s | 39 s | 35 s |
+| slopes | 22 s | 29 s | 52 s | 36 s |
+| encoder | | 75 s | | |
+
+## Drawn core
+
+The core (five switch quads and both ladders) is drawn by `layout/core.tcl` in Magic from the PDK's KLayout
+PCells and is 94,449 um² (signoff's core.area_um2). The ladders are mirrored about the centre at the top, and the
+quads sit below them, bit 3 nearest the output and the carry quad farthest. `signoff/core.toml` runs DRC, LVS and
+the capacitance-only extraction of the core with its own row, core_fullscale. The picture is drawn by
+`make picture` and leaves out the supply return metal above Metal4.
+
+![Drawn core](doc/core_layout.png)
 
 ## Ports
 
@@ -72,7 +104,7 @@ be valid over a window that starts at the crossing.
 | Setup, D valid (50 %) before the CKP/CKN rising crossing | 0 ps | every corner |
 | Hold, D valid (50 %) after the crossing | 60 ps | every corner |
 | D edges (10 to 90 %) | 20 ps | 100 ohm source |
-| Latency | one clock cycle plus about 46 ps | from the capturing crossing to the output's mid-step, tt |
+| Latency | one clock cycle plus about 44 ps | from the capturing crossing to the output's mid-step, tt (transfer bench, CI run) |
 
 The transfer bench holds each code only inside this window and drives its complement for the rest of the
 period, so setup and hold are tested at their limits in the same run. The spectrum bench changes the data 60 ps
@@ -80,12 +112,13 @@ after each crossing.
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-`signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy and pytest, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
-make            # draw the leaf schematics and netlist them with xschem into build/
+make            # draw the leaf schematics, netlist them with xschem and draw the core into build/
+make picture    # redraw doc/core_layout.png from build/core.gds
 make check      # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -100,6 +133,7 @@ make check      # the tests: pytest, then signoff run on every configuration in 
 | spice/ | hand-written SPICE above the leaves, up to the top cell `twill_ladder` |
 | benches/ | ngspice testbenches and their stimulus |
 | scripts/ | measurement code and generators |
-| tests/ | pytest tests of the scripts |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | pytest tests of the scripts, their cases and the planted faults |
+| layout/ | the Magic script of the drawn core, its PCell generator and the picture script |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | design review and design notes |
