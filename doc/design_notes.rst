@@ -113,7 +113,8 @@ each pre-driver's common-mode node to VCC halves the output ripple (scratch run 
 the switch-base common mode to within about 7 mV.
 
 With the common-mode capacitor in place, the transfer bench still reads 1.07 LSB of ripple at a static full-scale
-code at tt (15 mV, ``ripple_lsb``), mostly at twice the clock rate. At each clock edge the slave latch of every
+code at tt on the schematic (15 mV, ``ripple_lsb``) and 1.24 LSB with the extracted core (CI run), mostly at twice
+the clock rate. At each clock edge the slave latch of every
 retiming flop hands its tail current between its track and hold pairs, and its low output dips by about 180 mV
 although its data does not change. The follower passes the dip on, and the pre-driver's low output, the base of
 the off switch, moves by 71 mV while its high output moves by 8 mV. The on switch's emitter follows its base by
@@ -276,15 +277,16 @@ output nodes 200 fF), where the schematic had carried an estimate of 40 fF. Each
 full height of the five quads whatever quad it served, so the output trunk, which serves only the top quad, ran
 400 um past quads that it never touches, and the trunks of n0 and n1 ran side by side at 0.4 um.
 
-Each trunk now ends at the lowest quad that it serves. The output nodes fell to 78 to 83 fF, n2 to 130, n1 to
-183 and n0 to 255 fF, and the transfer bench converted every code at all four corners (``signoff sim``,
-extracted core). The first sample after a long run of code 0 then reads 0.28 LSB short at tt and 0.50 LSB short
-at slow_hot, so the settling margin of that sample is gone at slow_hot.
+Each trunk now ends at the lowest quad that it serves, and the trunks run on TopMetal1, well apart, for their
+current density (collector path current density, below). The output nodes fell to 67 to 71 fF, n2 to 109, n1 to 139 and n0 to
+212 fF (``signoff extract``), and the transfer bench converted every code at all four corners in the CI run of
+this build. The worst sample is the first 63 after a long run of code 0, which reads 0.17 LSB short at tt and
+0.27 LSB short at slow_hot.
 
-The extracted core also costs SFDR. At slow_hot the spectrum bench reads 40.2 dBc with the extracted core,
-45.7 dBc on the schematic with no wiring load, 45.7 dBc with 34 fF added on every switch emitter node (the
-extracted figure) and 44.0 dBc with the earlier 40 fF estimate on the ladder nodes (``signoff sim`` runs). The
-largest spurs sit in bins 63 and 53, which are the 11th and 7th harmonics folded, so the loss comes from
+The extracted core also costs SFDR. At slow_hot the spectrum bench read 40.2 dBc with the shortened Metal4
+trunks and reads 41.2 dBc with the TopMetal1 trunks (CI run), against 45.7 dBc on the schematic with no
+wiring load, 45.7 dBc with 34 fF added on every switch emitter node (the extracted figure) and 44.0 dBc with the earlier 40 fF estimate on the ladder nodes (``signoff sim`` runs). With the Metal4
+trunks the largest spurs sat in bins 63 and 53, which are the 11th and 7th harmonics folded, so the loss comes from
 code-dependent settling of the heavier ladder nodes, not from the switch emitters. The limit of 38 dBc is met,
 and the stretch goal of 45 dBc is not at slow_hot.
 
