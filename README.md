@@ -22,8 +22,8 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 
 ## Results
 
-The figures below come from the CI run of this build (`.ci/run` on a clean clone of commit d2d931f, 2026-12-20).
-Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
+The figures below come from the CI run of this build (`.ci/run` on a clean clone of commit e93ec78, 2026-12-20;
+later commits change only documents). Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
 switch quads and ladders come from the capacitance-only extraction of its layout. The limits are the
 specification's. `signoff run` prints the full table into `build/signoff/twill_ladder/spec/table.md`.
 
@@ -58,18 +58,18 @@ notes, ladder node capacitance of the drawn core).
 
 ## Run time
 
-Each whole-circuit run takes about 5 to 6 minutes with one ngspice thread, so the whole CI run took 19 minutes
+Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread, and the whole CI run took 21 minutes
 on 8 cores. The times below are the wall times of each run in the CI run above, with eight runs sharing the
 machine.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| transfer | 312 s | 360 s | 281 s | 354 s |
-| spectrum | 311 s | 367 s | 279 s | 381 s |
-| burst | 76 s | | | |
-| linearity, nominal run | 23 s | 30 s | 39 s | 35 s |
-| slopes | 22 s | 29 s | 52 s | 36 s |
-| encoder | | 75 s | | |
+| transfer | 335 s | 396 s | 309 s | 407 s |
+| spectrum | 367 s | 433 s | 332 s | 436 s |
+| burst | 86 s | | | |
+| linearity, nominal run | 23 s | 28 s | 35 s | 34 s |
+| slopes | 25 s | 34 s | 54 s | 33 s |
+| encoder | | 91 s | | |
 
 ## Drawn core
 
