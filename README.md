@@ -23,7 +23,7 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 ## Results
 
 The figures below come from the CI run of this build (`.ci/run` on a clean clone of commit e93ec78, 2026-12-20;
-later commits change only documents). Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
+later commits change only documents and a comment line of signoff/pending). Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
 switch quads and ladders come from the capacitance-only extraction of its layout. The limits are the
 specification's. `signoff run` prints the full table into `build/signoff/twill_ladder/spec/table.md`.
 
