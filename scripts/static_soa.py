@@ -207,26 +207,8 @@ def flatten(subcircuits, elements, prefix, nodes, global_nodes, devices, depth=0
 
 def read_points(path, steps):
     """Node voltages at the whole steps of an ngspice wrdata table (wr_singlescale, wr_vecnames)."""
-    lines = waves.read_text(path).splitlines()
-    names = lines[0].lower().split()
-    if not names or waves.is_number(names[0]):
-        raise InputError(f"{path}: no header line naming the vectors")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(names):
-            raise InputError(f"{path}:{number}: {len(words)} values under {len(names)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise InputError(f"{path}:{number}: a value that is not a number") from None
-    if not rows:
-        raise InputError(f"{path}: a header but no rows")
-    data = np.array(rows)
-    if not np.isfinite(data).all():
-        raise InputError(f"{path}: holds nan or inf")
+    names, data = waves.read_table(path, comments=False)
+    names = [name.lower() for name in names]
 
     # The sweep goes in fractions of a step for convergence, and only the whole steps are solved codes.
     sweep = data[:, 0]

@@ -28,11 +28,13 @@ def read_text(path):
     return text
 
 
-def read_table(path):
-    """Column names and rows of a whitespace table whose first line names the columns."""
+def read_table(path, comments=True):
+    """Column names and rows of a whitespace table whose first line names the columns.
+
+    With comments off, '#' is part of a word, as in the net names of an extracted layout."""
     names, rows = None, []
     for number, line in enumerate(read_text(path).splitlines(), 1):
-        words = line.split("#", 1)[0].split()
+        words = (line.split("#", 1)[0] if comments else line).split()
         if not words:
             continue
         if names is None:
