@@ -2,17 +2,13 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.net)))
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all schematics netlists layout picture stimulus test check signoff clean
+.PHONY: all netlists layout picture stimulus test check signoff clean
 all: netlists layout
 
-schematics: $(CELLS:%=cells/%.sch)
 netlists: $(CELLS:%=build/%.spice)
-
-cells/%.sch: cells/%.net scripts/draw_schematic.py
-	python3 scripts/draw_schematic.py $< $@
 
 # xschem needs a ~/.xschem folder and an undo store in memory to run many at once
 build/%.spice: cells/%.sch

@@ -4,81 +4,106 @@ K {}
 V {}
 S {}
 E {}
-T {clk_rx: drawn by scripts/draw_schematic.py from cells/clk_rx.net} 0 -200 0 0 0.4 0.4 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=ckp}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=ckn}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=yp}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=yn}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vcc}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 model=rsil spiceprefix=X w=6u l=41.6u m=1 b=0 body=vss}
-C {lab_pin.sym} 0 -30 0 0 {name=l1_0 sig_type=std_logic lab=ckp}
-C {lab_pin.sym} 0 30 0 0 {name=l1_1 sig_type=std_logic lab=vcc}
-T {50 ohm, 6 mA at the low pin level, 1 mA per um of width} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 420 0 0 0 {name=R2 model=rsil spiceprefix=X w=6u l=41.6u m=1 b=0 body=vss}
-C {lab_pin.sym} 420 -30 0 0 {name=l2_0 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 420 30 0 0 {name=l2_1 sig_type=std_logic lab=vcc}
-T {matches XR1} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 860 -30 0 0 {name=l3_0 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 820 0 0 1 {name=l3_1 sig_type=std_logic lab=ckp}
-C {lab_pin.sym} 860 30 0 0 {name=l3_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 860 0 0 0 {name=l3_3 sig_type=std_logic lab=vss}
-T {2 mA peak, two stripes} 880 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1280 -30 0 0 {name=l4_0 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1240 0 0 1 {name=l4_1 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 1280 30 0 0 {name=l4_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1280 0 0 0 {name=l4_3 sig_type=std_logic lab=vss}
-T {matches XQ1} 1300 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
-C {lab_pin.sym} 1700 -30 0 0 {name=l5_0 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1660 0 0 1 {name=l5_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 30 0 0 {name=l5_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 0 0 0 {name=l5_3 sig_type=std_logic lab=vss}
-T {2 mA tail from twenty vbn units} 1720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=R5 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
-C {lab_pin.sym} 2100 -30 0 0 {name=l6_0 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2100 30 0 0 {name=l6_1 sig_type=std_logic lab=foot}
-T {175 ohm keeps the tail drain under the 1.6 V drain-bulk limit} 2140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R3 model=rppd spiceprefix=X w=2u l=0.75u m=1 b=0 body=vss}
-C {lab_pin.sym} 0 230 0 0 {name=l7_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 0 290 0 0 {name=l7_1 sig_type=std_logic lab=cp}
-T {132 ohm, 5% under clk_buf because the tail at its high drain carries 5% more} 40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R4 model=rppd spiceprefix=X w=2u l=0.75u m=1 b=0 body=vss}
-C {lab_pin.sym} 420 230 0 0 {name=l8_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 420 290 0 0 {name=l8_1 sig_type=std_logic lab=cn}
-T {matches XR3} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 260 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 860 230 0 0 {name=l9_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 820 260 0 1 {name=l9_1 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 860 290 0 0 {name=l9_2 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 860 260 0 0 {name=l9_3 sig_type=std_logic lab=vss}
-T {2 mA, two stripes to keep Vbe and the L2 level up} 880 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 260 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1280 230 0 0 {name=l10_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1240 260 0 1 {name=l10_1 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1280 290 0 0 {name=l10_2 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1280 260 0 0 {name=l10_3 sig_type=std_logic lab=vss}
-T {matches XQ3} 1300 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
-C {lab_pin.sym} 1700 230 0 0 {name=l11_0 sig_type=std_logic lab=sinkp}
-C {lab_pin.sym} 1660 260 0 1 {name=l11_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 290 0 0 {name=l11_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 260 0 0 {name=l11_3 sig_type=std_logic lab=vss}
-T {2 mA sink for the root buffer and its wire} 1720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
-C {lab_pin.sym} 2120 230 0 0 {name=l12_0 sig_type=std_logic lab=sinkn}
-C {lab_pin.sym} 2080 260 0 1 {name=l12_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 290 0 0 {name=l12_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 260 0 0 {name=l12_3 sig_type=std_logic lab=vss}
-T {matches XM2} 2140 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R6 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
-C {lab_pin.sym} 0 490 0 0 {name=l13_0 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 0 550 0 0 {name=l13_1 sig_type=std_logic lab=sinkp}
-T {175 ohm keeps the sink drain under the 1.6 V drain-bulk limit} 40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 520 0 0 {name=R7 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
-C {lab_pin.sym} 420 490 0 0 {name=l14_0 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 420 550 0 0 {name=l14_1 sig_type=std_logic lab=sinkn}
-T {matches XR6} 460 565 0 0 0.2 0.2 {}
+C {ipin.sym} 100 100 0 0 {name=p1 lab=ckp}
+C {ipin.sym} 100 140 0 0 {name=p2 lab=ckn}
+C {opin.sym} 1500 80 0 0 {name=p3 lab=yp}
+C {opin.sym} 1500 100 0 0 {name=p4 lab=yn}
+C {ipin.sym} 100 300 0 0 {name=p5 lab=vbn}
+C {iopin.sym} 100 -220 0 1 {name=p6 lab=vcc}
+C {iopin.sym} 100 380 0 1 {name=p7 lab=vss}
+T {Clock receiver with on-chip termination, L2 out} 40 -360 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 600 100 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+N 320 100 360 100 {}
+C {lab_pin.sym} 360 100 0 1 {name=l1 sig_type=std_logic lab=vss}
+N 580 100 540 100 {}
+C {lab_pin.sym} 540 100 0 0 {name=l2 sig_type=std_logic lab=vss}
+T {input pair, 2 mA peak,
+two stripes} 50 108 0 0 0.2 0.2 {}
+T {matches XQ1} 640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 30 2 0 {name=R1 model=rsil spiceprefix=X w=6u l=41.6u m=1 b=0 body=vss}
+C {sg13g2_pr/rsil.sym} 160 30 2 0 {name=R2 model=rsil spiceprefix=X w=6u l=41.6u m=1 b=0 body=vss}
+T {termination: 50 ohm, 6 mA at the
+low pin level, 1 mA per um of width
+R2 matches XR1} -260 -30 0 0 0.2 0.2 {}
+N 200 0 200 -220 {}
+N 160 0 160 -220 {}
+N 200 60 200 100 {}
+N 160 60 160 140 {}
+N 320 130 320 180 {}
+N 320 180 580 180 {}
+N 580 180 580 130 {}
+C {lab_wire.sym} 370 180 0 0 {name=l3 sig_type=std_logic lab=tail}
+C {sg13g2_pr/rppd.sym} 450 220 0 0 {name=R5 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
+N 450 180 450 190 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 430 300 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
+T {175 ohm keeps the tail drain
+under the 1.6 V drain-bulk limit} 200 215 0 0 0.2 0.2 {}
+T {2 mA tail from twenty vbn units} 520 310 0 0 0.2 0.2 {}
+N 450 250 450 270 {}
+C {lab_wire.sym} 450 260 0 0 {name=l4 sig_type=std_logic lab=foot}
+N 450 300 510 300 {}
+C {lab_pin.sym} 510 300 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 100 300 410 300 {}
+N 100 380 1220 380 {}
+N 450 330 450 380 {}
+C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=R4 model=rppd spiceprefix=X w=2u l=0.75u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 580 -100 0 0 {name=R3 model=rppd spiceprefix=X w=2u l=0.75u m=1 b=0 body=vss}
+T {matches XR3} 330 -200 0 0 0.2 0.2 {}
+T {R3: 132 ohm, 5% under clk_buf because the tail
+at its high drain carries 5% more} 600 -260 0 0 0.2 0.2 {}
+N 320 -70 320 70 {}
+N 580 -70 580 70 {}
+N 100 -220 1220 -220 {}
+N 320 -130 320 -220 {}
+N 580 -130 580 -220 {}
+C {sg13g2_pr/npn13G2.sym} 1000 -20 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1200 20 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+N 1020 -20 1060 -20 {}
+C {lab_pin.sym} 1060 -20 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 1220 20 1260 20 {}
+C {lab_pin.sym} 1260 20 0 1 {name=l7 sig_type=std_logic lab=vss}
+T {2 mA, two stripes to keep
+Vbe and the L2 level up} 1040 -110 0 0 0.2 0.2 {}
+T {matches XQ3} 1260 -40 0 0 0.2 0.2 {}
+N 1020 -50 1020 -220 {}
+N 1220 -10 1220 -220 {}
+N 580 -20 980 -20 {}
+N 320 20 1180 20 {}
+C {lab_wire.sym} 700 -20 0 0 {name=l8 sig_type=std_logic lab=cp}
+C {lab_wire.sym} 700 20 0 0 {name=l9 sig_type=std_logic lab=cn}
+C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=R6 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 1220 150 0 0 {name=R7 model=rppd spiceprefix=X w=4u l=2.42u m=1 b=0 body=vss}
+T {175 ohm keeps the sink drain under
+the 1.6 V drain-bulk limit} 1040 170 0 0 0.2 0.2 {}
+T {matches XR6} 1240 120 0 0 0.2 0.2 {}
+N 1020 10 1020 120 {}
+N 1220 50 1220 120 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 270 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 270 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=20}
+T {2 mA sink for the root
+buffer and its wire} 820 320 0 0 0.2 0.2 {}
+T {matches XM2} 1300 300 0 0 0.2 0.2 {}
+N 1020 270 1080 270 {}
+C {lab_pin.sym} 1080 270 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 1220 270 1280 270 {}
+C {lab_pin.sym} 1280 270 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 1020 180 1020 240 {}
+N 1220 180 1220 240 {}
+C {lab_wire.sym} 1020 220 0 0 {name=l12 sig_type=std_logic lab=sinkp}
+C {lab_wire.sym} 1220 220 0 0 {name=l13 sig_type=std_logic lab=sinkn}
+N 200 300 200 340 {}
+N 200 340 960 340 {}
+N 960 340 960 270 {}
+N 960 270 980 270 {}
+N 960 340 1160 340 {}
+N 1160 340 1160 270 {}
+N 1160 270 1180 270 {}
+N 1020 300 1020 380 {}
+N 1220 300 1220 380 {}
+N 1020 80 1500 80 {}
+N 1220 100 1500 100 {}
+N 100 100 280 100 {}
+N 100 140 660 140 {}
+N 660 140 660 100 {}
+N 660 100 620 100 {}

@@ -4,65 +4,91 @@ K {}
 V {}
 S {}
 E {}
-T {cml_mux: drawn by scripts/draw_schematic.py from cells/cml_mux.net} 0 -200 0 0 0.4 0.4 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=ap}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=an}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=bp}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=bn}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=sp}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=sn}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=yp}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=yn}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=vbn}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=vcc}
-C {iopin.sym} -200 400 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1_0 sig_type=std_logic lab=yn}
-C {lab_pin.sym} -20 0 0 1 {name=l1_1 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 20 30 0 0 {name=l1_2 sig_type=std_logic lab=upper_a}
-C {lab_pin.sym} 20 0 0 0 {name=l1_3 sig_type=std_logic lab=vss}
-T {0.8 mA peak, under the 3 mA stripe limit} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 -30 0 0 {name=l2_0 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 400 0 0 1 {name=l2_1 sig_type=std_logic lab=an}
-C {lab_pin.sym} 440 30 0 0 {name=l2_2 sig_type=std_logic lab=upper_a}
-C {lab_pin.sym} 440 0 0 0 {name=l2_3 sig_type=std_logic lab=vss}
-T {matches XQ1} 460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 -30 0 0 {name=l3_0 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 820 0 0 1 {name=l3_1 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 860 30 0 0 {name=l3_2 sig_type=std_logic lab=upper_b}
-C {lab_pin.sym} 860 0 0 0 {name=l3_3 sig_type=std_logic lab=vss}
-T {matches XQ1} 880 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1280 -30 0 0 {name=l4_0 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1240 0 0 1 {name=l4_1 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1280 30 0 0 {name=l4_2 sig_type=std_logic lab=upper_b}
-C {lab_pin.sym} 1280 0 0 0 {name=l4_3 sig_type=std_logic lab=vss}
-T {matches XQ1} 1300 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=l5_0 sig_type=std_logic lab=upper_a}
-C {lab_pin.sym} 1660 0 0 1 {name=l5_1 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1700 30 0 0 {name=l5_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1700 0 0 0 {name=l5_3 sig_type=std_logic lab=vss}
-T {0.8 mA peak, under the 3 mA stripe limit} 1720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 -30 0 0 {name=l6_0 sig_type=std_logic lab=upper_b}
-C {lab_pin.sym} 2080 0 0 1 {name=l6_1 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2120 30 0 0 {name=l6_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2120 0 0 0 {name=l6_3 sig_type=std_logic lab=vss}
-T {matches XQ5} 2140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=8}
-C {lab_pin.sym} 20 230 0 0 {name=l7_0 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 260 0 1 {name=l7_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 290 0 0 {name=l7_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=l7_3 sig_type=std_logic lab=vss}
-T {0.8 mA tail, one latch input to drive} 40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R1 model=rppd spiceprefix=X w=0.8u l=0.8u m=1 b=0 body=vss}
-C {lab_pin.sym} 420 230 0 0 {name=l8_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 420 290 0 0 {name=l8_1 sig_type=std_logic lab=yp}
-T {345 ohm sets 0.27 V at 0.8 mA, 1 mA per um of width} 460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R2 model=rppd spiceprefix=X w=0.8u l=0.8u m=1 b=0 body=vss}
-C {lab_pin.sym} 840 230 0 0 {name=l9_0 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 840 290 0 0 {name=l9_1 sig_type=std_logic lab=yn}
-T {matches XR1} 880 305 0 0 0.2 0.2 {}
+C {ipin.sym} 100 0 0 0 {name=p1 lab=ap}
+C {ipin.sym} 100 40 0 0 {name=p2 lab=an}
+C {ipin.sym} 100 120 0 0 {name=p3 lab=bp}
+C {ipin.sym} 100 150 0 0 {name=p4 lab=bn}
+C {ipin.sym} 100 220 0 0 {name=p5 lab=sp}
+C {ipin.sym} 100 260 0 0 {name=p6 lab=sn}
+C {opin.sym} 1500 -100 0 0 {name=p7 lab=yp}
+C {opin.sym} 1500 -70 0 0 {name=p8 lab=yn}
+C {ipin.sym} 100 380 0 0 {name=p9 lab=vbn}
+C {iopin.sym} 100 -240 0 1 {name=p10 lab=vcc}
+C {iopin.sym} 100 460 0 1 {name=p11 lab=vss}
+T {CML 2:1 mux, y = s ? a : b} 40 -380 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+N 320 0 360 0 {}
+C {lab_pin.sym} 360 0 0 1 {name=l1 sig_type=std_logic lab=vss}
+N 580 0 540 0 {}
+C {lab_pin.sym} 540 0 0 0 {name=l2 sig_type=std_logic lab=vss}
+N 1020 0 1060 0 {}
+C {lab_pin.sym} 1060 0 0 1 {name=l3 sig_type=std_logic lab=vss}
+N 1280 0 1240 0 {}
+C {lab_pin.sym} 1240 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {0.8 mA peak, under the
+3 mA stripe limit} 50 8 0 0 0.2 0.2 {}
+T {matches XQ1} 640 -40 0 0 0.2 0.2 {}
+T {matches XQ1} 780 -40 0 0 0.2 0.2 {}
+T {matches XQ1} 1340 -40 0 0 0.2 0.2 {}
+N 320 30 320 80 {}
+N 320 80 580 80 {}
+N 580 80 580 30 {}
+C {lab_wire.sym} 370 80 0 0 {name=l5 sig_type=std_logic lab=upper_a}
+N 1020 30 1020 80 {}
+N 1020 80 1280 80 {}
+N 1280 80 1280 30 {}
+C {lab_wire.sym} 1070 80 0 0 {name=l6 sig_type=std_logic lab=upper_b}
+C {sg13g2_pr/npn13G2.sym} 430 220 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1170 220 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+N 450 220 490 220 {}
+C {lab_pin.sym} 490 220 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 1150 220 1110 220 {}
+C {lab_pin.sym} 1110 220 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {0.8 mA peak, under the
+3 mA stripe limit} 180 228 0 0 0.2 0.2 {}
+T {matches XQ5} 1210 180 0 0 0.2 0.2 {}
+N 450 80 450 190 {}
+N 1150 80 1150 190 {}
+N 450 250 450 300 {}
+N 450 300 1150 300 {}
+N 1150 300 1150 250 {}
+C {lab_wire.sym} 550 300 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 380 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=8}
+T {0.8 mA tail, one latch input to drive} 820 335 0 0 0.2 0.2 {}
+N 800 300 800 350 {}
+N 800 380 860 380 {}
+C {lab_pin.sym} 860 380 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 100 380 760 380 {}
+N 100 460 800 460 {}
+N 800 460 800 410 {}
+C {sg13g2_pr/rppd.sym} 320 -160 0 0 {name=R2 model=rppd spiceprefix=X w=0.8u l=0.8u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 580 -160 0 0 {name=R1 model=rppd spiceprefix=X w=0.8u l=0.8u m=1 b=0 body=vss}
+T {matches XR1} 70 -152 0 0 0.2 0.2 {}
+T {R1: 345 ohm sets 0.27 V at 0.8 mA,
+1 mA per um of width} 820 -200 0 0 0.2 0.2 {}
+N 100 -240 580 -240 {}
+N 580 -240 580 -190 {}
+N 320 -190 320 -240 {}
+N 320 -130 320 -30 {}
+N 580 -130 580 -30 {}
+N 580 -100 1500 -100 {}
+N 320 -70 1500 -70 {}
+N 1020 -30 1020 -70 {}
+N 1280 -30 1280 -100 {}
+N 100 0 280 0 {}
+N 100 40 660 40 {}
+N 660 40 660 0 {}
+N 660 0 620 0 {}
+N 100 120 940 120 {}
+N 940 120 940 0 {}
+N 940 0 980 0 {}
+N 100 150 1360 150 {}
+N 1360 150 1360 0 {}
+N 1360 0 1320 0 {}
+N 100 220 410 220 {}
+N 100 260 1230 260 {}
+N 1230 260 1230 220 {}
+N 1230 220 1190 220 {}

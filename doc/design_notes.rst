@@ -452,3 +452,41 @@ listed in signoff/pending. It sits at no sign-off corner, which is why no row ca
 Two budgets come close at the crossings without a row to see them. With every pin at 7 the carry switch that is
 off reaches 1.512 V of Vce at ss/wcs, 0 C and 2.625 V (the budget is 1.5 V, the PDK's vce_max 1.6 V), and the
 burst bench draws 724 mW there. The power limit is stated at typical, where the burst bench reads 692 mW.
+
+Leaf schematics
+---------------
+
+The leaf cells are drawn in xschem and are their own source. Repeated units are instance arrays written with
+xschem's ``[1..21]`` range, which expands to separate instances named ``XQR2_1`` to ``XQR2_21`` on nets such as
+``reference2_7``. Every unit therefore keeps its own mismatch draw, and the nets that the benches probe
+(``foot0_1``, ``emitter0``, ``tail``) keep their names. The ladder's eleven units are drawn one by one, because
+each joins the R-2R at other nodes and an array would only trade its wires for labels. The first build wrote
+each schematic from a device list with a script.
+
+The redrawn cells were compared with the netlists of that build (commit 374a3d3) on 2026-12-20. Each
+``build/NAME.spice`` from ``make netlists`` had its comments dropped and its lines sorted, and was then compared
+line by line with the first build's, so every parameter and the port order were compared. Each pair was also
+run through ``netgen -batch lvs`` with the PDK's setup file. Netgen treats the kit's devices as black boxes
+there, so the parameters rest on the line comparison.
+
+=========== ======= ============ ======
+Cell        Devices Device lines netgen
+=========== ======= ============ ======
+bias        377     identical    match
+clk_buf     13      identical    match
+clk_rx      14      identical    match
+cml_and     8       identical    match
+cml_buf     6       identical    match
+cml_latch   9       identical    match
+cml_mux     9       identical    match
+cml_or      8       identical    match
+ef_pair     6       identical    match
+ladder      11      identical    match
+predriver   7       identical    match
+switch_quad 40      identical    match
+=========== ======= ============ ======
+
+With the redrawn cells, ``signoff run signoff/core.toml`` passes DRC, LVS and extraction (core_fullscale
+0.883 Vppd at tt, extracted layout). At tt the linearity bench reads 0.904 Vppd full scale and the slopes bench
+0.59 % slope error (``signoff sim --samples 0``, schematic cells around the extracted core), as before. The bias
+fault now takes ``XRR2_7`` out of its array, and the slopes bench still reads 3.55 % with it at tt.

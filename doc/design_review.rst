@@ -167,7 +167,7 @@ Findings on the first build and the plan for the drawn core
      - The leaf schematics were drawn by a program from device lists, so the device list was the real source.
      - medium
      - The schematics become the sources and the generator goes.
-     - Owed: the redrawn schematics and their netlist comparison, which come with the model and register build.
+     - The leaf netlists of the redrawn schematics match the first build's, device for device (design notes, leaf schematics).
    * - 18
      - The output carries a clock-rate ripple of about 1.2 LSB at a static code, which no locked row sees.
      - medium

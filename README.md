@@ -117,7 +117,7 @@ under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off to
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
-make            # draw the leaf schematics, netlist them with xschem and draw the core into build/
+make            # netlist the leaf schematics with xschem and draw the core into build/
 make picture    # redraw doc/core_layout.png from build/core.gds
 make check      # the tests: pytest, then signoff run on every configuration in signoff/
 ```
@@ -129,7 +129,7 @@ make check      # the tests: pytest, then signoff run on every configuration in 
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: device lists (`.net`) and the xschem schematics drawn from them |
+| cells/ | leaf cells, one xschem schematic each, with the reason for each size beside its device |
 | spice/ | hand-written SPICE above the leaves, up to the top cell `twill_ladder` |
 | benches/ | ngspice testbenches and their stimulus |
 | scripts/ | measurement code and generators |
