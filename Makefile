@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout picture stimulus test check signoff clean
+.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise
 all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice)
@@ -61,3 +61,32 @@ check: netlists layout test signoff
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI, at tt: SFDR against output frequency, and output noise
+SWEEP_BINS := 5 13 21 29 37 45 53 61
+SWEEP := build/sfdr_sweep
+sfdr-sweep: $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)
+
+$(SWEEP)/bin%/spectrum.codes: scripts/patterns.py
+	@mkdir -p $(@D)
+	python3 scripts/patterns.py --out $(@D) --bin $* >/dev/null
+	rm $(@D)/transfer.codes
+
+$(SWEEP)/bin%/spectrum_stimulus.inc: $(SWEEP)/bin%/spectrum.codes scripts/stimulus.py
+	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --samples 150
+
+$(SWEEP)/bin%/spectrum.sp: benches/spectrum.sp
+	@mkdir -p $(@D)
+	sed 's|^\.include fixture\.inc|.include $(CURDIR)/benches/fixture.inc|' $< >$@
+
+$(SWEEP)/bin%/sfdr.log: $(SWEEP)/bin%/spectrum.sp $(SWEEP)/bin%/spectrum_stimulus.inc
+	signoff sim benches/records.toml spectrum_bin$* --corner tt --samples 0 >$@.part
+	mv $@.part $@
+
+noise: build/noise.log
+
+build/noise.log: benches/noise.sp benches/static_drive.inc
+	@mkdir -p build
+	for corner in tt slow_cold slow_hot fast_cold; do \
+	    signoff sim benches/records.toml noise --corner $$corner --samples 0 || exit 1; done >$@.part
+	mv $@.part $@

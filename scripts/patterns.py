@@ -30,8 +30,8 @@ def transfer_codes():
     return codes + [31] * 4
 
 
-def spectrum_codes():
-    return [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * 29 * n / 128) + 0.5) for n in range(128)]
+def spectrum_codes(tone=29):
+    return [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * tone * n / 128) + 0.5) for n in range(128)]
 
 
 def write(path, codes):
@@ -41,9 +41,12 @@ def write(path, codes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent.parent / "benches")
+    parser.add_argument("--bin", type=int, default=29, help="the spectrum's sine bin, odd and 1 to 63")
     args = parser.parse_args()
+    if not (1 <= args.bin <= 63 and args.bin % 2):
+        parser.error(f"--bin {args.bin} is not odd and 1 to 63, so the 128 samples would not cover every code phase")
 
-    transfer, spectrum = transfer_codes(), spectrum_codes()
+    transfer, spectrum = transfer_codes(), spectrum_codes(args.bin)
     write(args.out / "transfer.codes", transfer)
     write(args.out / "spectrum.codes", spectrum)
     print(f"transfer_samples = {len(transfer)}")

@@ -59,9 +59,24 @@ def test_spectrum_is_the_sine_in_bin_29():
     expected = [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * 29 * n / 128) + 0.5) for n in range(128)]
     assert SPECTRUM == expected
     assert min(SPECTRUM) == 0 and max(SPECTRUM) == 63
-    assert abs(sfdr.sfdr_dbc(sfdr.held(np.array(SPECTRUM))) - 45.7) < 0.05
+    assert abs(sfdr.sfdr_dbc(sfdr.held(np.array(SPECTRUM)), 29) - 45.7) < 0.05
 
 
 def test_generators_match_the_files():
     assert patterns.transfer_codes() == TRANSFER
     assert patterns.spectrum_codes() == SPECTRUM
+
+
+def test_other_bins_on_request(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "patterns.py"), "--out", str(tmp_path), "--bin", "61"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert list(waves.read_codes(tmp_path / "spectrum.codes")) == patterns.spectrum_codes(61)
+    assert patterns.spectrum_codes(61) != SPECTRUM
+
+
+def test_an_even_bin_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "patterns.py"), "--out", str(tmp_path), "--bin", "32"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "not odd" in result.stderr
+    assert not (tmp_path / "spectrum.codes").exists()

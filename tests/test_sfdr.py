@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import patterns  # noqa: E402
 import sfdr  # noqa: E402
 import waves  # noqa: E402
 
@@ -29,7 +30,28 @@ def tones(amplitudes):
 
 
 def test_ideal_held_sequence_gives_45_7_dbc():
-    assert sfdr.sfdr_dbc(sfdr.held(CODES)) == pytest.approx(45.73, abs=0.01)
+    assert sfdr.sfdr_dbc(sfdr.held(CODES), 29) == pytest.approx(45.73, abs=0.01)
+
+
+@pytest.mark.parametrize("tone", [5, 29, 61])
+def test_fundamental_comes_from_the_codes(tone):
+    codes = np.array(patterns.spectrum_codes(tone))
+    assert sfdr.fundamental_bin(codes) == tone
+    figures = sfdr.measure(*held_wave(codes), codes, START, PERIOD)
+    assert figures["sfdr_dbc"] == pytest.approx(figures["ideal_sfdr_dbc"], abs=1e-6)
+    assert 35 < figures["ideal_sfdr_dbc"] < 60
+
+
+def test_a_wave_at_another_bin_than_its_codes_fails():
+    with pytest.raises(waves.InputError, match="not below the fundamental in bin 5"):
+        sfdr.measure(*tones({29: 1.0, 5: 0.01}), np.array(patterns.spectrum_codes(5)), START, PERIOD)
+
+
+def test_codes_with_two_equal_tones_fail():
+    two = np.round(31.5 + 15 * np.sin(2 * np.pi * 5 * np.arange(128) / 128)
+                   + 15 * np.sin(2 * np.pi * 13 * np.arange(128) / 128)).astype(int)
+    with pytest.raises(waves.InputError, match="no single tone"):
+        sfdr.fundamental_bin(two)
 
 
 def test_held_wave_matches_the_ideal():
