@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise
+.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise logic flow
 all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice)
@@ -48,6 +48,13 @@ benches/burst_stimulus.inc: benches/burst.codes scripts/stimulus.py
 
 benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --samples 150
+
+# the register bench and reset test in Icarus, and twill_cfg through the stock OpenROAD flow
+logic:
+	python3 scripts/logic_bench.py --work build/logic
+
+flow:
+	flow/run.sh
 
 test:
 	python3 -m pytest -q tests

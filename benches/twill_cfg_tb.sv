@@ -1,0 +1,214 @@
+// Self-checking bench of twill_cfg driving the pins of the twill_ladder model
+`timescale 1ns / 1ps
+
+module twill_cfg_tb;
+
+    localparam real SCLK_PERIOD = 20.0;
+    localparam real DAC_PERIOD = 0.1;
+
+    // nominal model: I_k = 2.3 mA (5 + P)/8, one unit at n3 gives I x 25 ohm on each side
+    localparam real UNIT_CURRENT = 2.3e-3;
+    localparam real UNIT_OHM = 25.0;
+    localparam real VCC = 2.5;
+    localparam real TOLERANCE = 1e-4;
+
+    logic       sclk = 1'b0, sdi = 1'b0, csn = 1'b1, rstn = 1'b1;
+    logic       sdo;
+    logic [2:0] p0, p1, p2, p3;
+    logic       clk = 1'b0;
+    logic [5:0] d = '0;
+    real        outp, outn;
+
+    twill_cfg register (.sclk, .sdi, .csn, .rstn, .sdo, .p0, .p1, .p2, .p3);
+    twill_ladder dac (.clk, .d, .p0, .p1, .p2, .p3, .outp, .outn);
+
+    int failures = 0;
+    int checks = 0;
+
+    // words {P3, P2, P1, P0}, named by their codes P0 to P3
+    localparam logic [11:0] RESET_WORD = {3'd3, 3'd3, 3'd3, 3'd3};
+    localparam logic [11:0] WORD_7000 = {3'd0, 3'd0, 3'd0, 3'd7};
+    localparam logic [11:0] WORD_0735 = {3'd5, 3'd3, 3'd7, 3'd0};
+    localparam logic [11:0] WORD_0725 = {3'd5, 3'd2, 3'd7, 3'd0};
+    localparam logic [11:0] WORD_4162 = {3'd2, 3'd6, 3'd1, 3'd4};
+    localparam logic [11:0] WORD_6543 = {3'd3, 3'd4, 3'd5, 3'd6};
+    localparam logic [11:0] WORD_5271 = {3'd1, 3'd7, 3'd2, 3'd5};
+    localparam logic [11:0] WORD_2345 = {3'd5, 3'd4, 3'd3, 3'd2};
+    localparam logic [11:0] WORD_1607 = {3'd7, 3'd0, 3'd6, 3'd1};
+    localparam logic [2:0]  PREFIX = 3'b101;
+
+    function automatic string columns(input logic [11:0] word);
+        return $sformatf("(%0d,%0d,%0d,%0d)", word[2:0], word[5:3], word[8:6], word[11:9]);
+    endfunction
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    task automatic check_pins(input logic [11:0] word, input string when);
+        logic [11:0] pins;
+        pins = {p3, p2, p1, p0};
+        check(pins === word, $sformatf("%s: pins %s, expected %s", when, columns(pins), columns(word)));
+    endtask
+
+    // Host frame in mode 0: SDI changes while SCLK is low, and SDO is sampled on every rising edge.
+    // CSN rises half a period after the last falling edge.
+    task automatic frame(input logic [31:0] bits, input int length, output logic [31:0] read);
+        read = '0;
+        csn = 1'b0;
+        for (int i = length - 1; i >= 0; i--) begin
+            sdi = bits[i];
+            #(SCLK_PERIOD / 2) sclk = 1'b1;
+            read = {read[30:0], sdo};
+            #(SCLK_PERIOD / 2) sclk = 1'b0;
+        end
+        #(SCLK_PERIOD / 2) csn = 1'b1;
+        #(SCLK_PERIOD);
+    endtask
+
+    task automatic write_word(input logic [11:0] word, input logic [11:0] previous, input string what);
+        logic [31:0] read;
+        frame(word, 12, read);
+        check(read[11:0] === previous,
+              $sformatf("%s: read back %h, expected %h", what, read[11:0], previous));
+        check_pins(word, what);
+    endtask
+
+    // Expected V(OUTP) - V(OUTN) and V(OUTP) + V(OUTN) of the nominal model, from the column encoding
+    function automatic real pin_current(input logic [11:0] word, input int column);
+        return UNIT_CURRENT * (5 + word[3*column +: 3]) / 8.0;
+    endfunction
+
+    task automatic expected_levels(input logic [11:0] word, input int code, output real vdiff, output real vsum);
+        int select, on_units;
+        select = code / 16;
+        vdiff = 0.0;
+        vsum = 2.0 * VCC;
+        for (int column = 0; column < 4; column++) begin
+            // a column holds 16 units with its carry; the column-3 carry is held off
+            on_units = column < select ? 16 : column == select ? code % 16 : 0;
+            vdiff += UNIT_OHM / 8.0 * pin_current(word, column) * (2 * on_units - 16);
+            vsum -= 2.0 * UNIT_OHM * pin_current(word, column);
+        end
+    endtask
+
+    task automatic dac_cycle();
+        #(DAC_PERIOD / 2) clk = 1'b1;
+        #(DAC_PERIOD / 2) clk = 1'b0;
+    endtask
+
+    // levels at the column boundary codes, so a word in the wrong columns fails
+    task automatic check_transfer(input logic [11:0] word, input string what);
+        int codes [8] = '{0, 15, 16, 31, 32, 47, 48, 63};
+        real vdiff, vsum;
+        foreach (codes[i]) begin
+            d = codes[i];
+            dac_cycle();
+            dac_cycle();
+            expected_levels(word, codes[i], vdiff, vsum);
+            check(outp - outn > vdiff - TOLERANCE && outp - outn < vdiff + TOLERANCE
+                  && outp + outn > vsum - TOLERANCE && outp + outn < vsum + TOLERANCE,
+                  $sformatf("%s, word %s, code %0d: vdiff %.5f V, vsum %.5f V, expected %.5f V, %.5f V",
+                            what, columns(word), codes[i], outp - outn, outp + outn, vdiff, vsum));
+        end
+    endtask
+
+    initial begin : frames
+        logic [31:0] read;
+
+        // reset with no clock having run
+        rstn = 1'b0;
+        #(SCLK_PERIOD);
+        check_pins(RESET_WORD, "reset");
+        check(sdo === 1'b0, "reset: sdo not 0");
+        rstn = 1'b1;
+        #(SCLK_PERIOD);
+        check_transfer(RESET_WORD, "after reset");
+
+        // four unequal words, each read back by the next frame
+        write_word(WORD_7000, 12'h000, "word (7,0,0,0)");
+        check_transfer(WORD_7000, "word (7,0,0,0)");
+        write_word(WORD_0735, WORD_7000, "word (0,7,3,5)");
+        check_transfer(WORD_0735, "word (0,7,3,5)");
+        write_word(WORD_0725, WORD_0735, "word (0,7,2,5)");
+        check_transfer(WORD_0725, "word (0,7,2,5)");
+        write_word(WORD_4162, WORD_0725, "word (4,1,6,2)");
+        check_transfer(WORD_4162, "word (4,1,6,2)");
+
+        // a frame cut short after 7 bits leaves the pins alone
+        frame(WORD_6543[11:5], 7, read);
+        check(read[6:0] === WORD_4162[11:5], $sformatf("short frame: read back %b", read[6:0]));
+        check_pins(WORD_4162, "short frame");
+        check_transfer(WORD_4162, "short frame");
+
+        // 15 bits load the last 12, as a chain through SDO would
+        frame({PREFIX, WORD_5271}, 15, read);
+        check(read[14:0] === {WORD_4162[4:0], WORD_6543[11:5], PREFIX},
+              $sformatf("15-bit frame: read back %b", read[14:0]));
+        check_pins(WORD_5271, "15-bit frame");
+        check_transfer(WORD_5271, "15-bit frame");
+
+        // SCLK for another device on the bus, with CSN high
+        for (int i = 0; i < 5; i++) begin
+            sdi = i[0];
+            #(SCLK_PERIOD / 2) sclk = 1'b1;
+            #(SCLK_PERIOD / 2) sclk = 1'b0;
+            check(sdo === WORD_5271[11], "SCLK with CSN high: sdo moved");
+        end
+        check_pins(WORD_5271, "SCLK with CSN high");
+        write_word(WORD_5271, WORD_5271, "word (5,2,7,1) again");
+
+        // an empty frame, then a short one, still leave the pins alone
+        csn = 1'b0;
+        #(SCLK_PERIOD) csn = 1'b1;
+        #(SCLK_PERIOD);
+        frame(WORD_6543[11:7], 5, read);
+        check(read[4:0] === WORD_5271[11:7], $sformatf("short frame after an empty one: read back %b", read[4:0]));
+        check_pins(WORD_5271, "short frame after an empty one");
+
+        // reset in the middle of a frame, then the rest of that frame
+        csn = 1'b0;
+        for (int i = 11; i >= 6; i--) begin
+            sdi = WORD_2345[i];
+            #(SCLK_PERIOD / 2) sclk = 1'b1;
+            #(SCLK_PERIOD / 2) sclk = 1'b0;
+        end
+        #(SCLK_PERIOD / 4) rstn = 1'b0;
+        #(SCLK_PERIOD / 4);
+        check_pins(RESET_WORD, "reset in a frame");
+        check(sdo === 1'b0, "reset in a frame: sdo not 0");
+        check_transfer(RESET_WORD, "reset in a frame");
+        rstn = 1'b1;
+        read = '0;
+        for (int i = 5; i >= 0; i--) begin
+            sdi = WORD_2345[i];
+            #(SCLK_PERIOD / 2) sclk = 1'b1;
+            read = {read[30:0], sdo};
+            #(SCLK_PERIOD / 2) sclk = 1'b0;
+        end
+        #(SCLK_PERIOD / 2) csn = 1'b1;
+        #(SCLK_PERIOD);
+        check(read[5:0] === 6'b0, $sformatf("rest of the frame after reset: read back %b", read[5:0]));
+        check_pins(RESET_WORD, "6 bits after reset");
+        check_transfer(RESET_WORD, "6 bits after reset");
+
+        write_word(WORD_1607, {6'b0, WORD_2345[5:0]}, "word (1,6,0,7)");
+        check_transfer(WORD_1607, "word (1,6,0,7)");
+        write_word(WORD_1607, WORD_1607, "word (1,6,0,7) again");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // watchdog, by count of SCLK periods
+    initial begin
+        #(2000 * SCLK_PERIOD);
+        $fatal(1, "twill_cfg_tb: the sequence did not end");
+    end
+
+endmodule
