@@ -159,9 +159,9 @@ T {120 um2 input, 1.12 V gate
 at 300 uA slow_cold} 850 -330 0 0 0.18 0.18 {}
 T {output in six, each a sixth
 with its own mismatch draw} 1530 -330 0 0 0.18 0.18 {}
-N 1470 -270 1470 -200 {}
-N 1470 -200 1850 -200 {}
-C {lab_wire.sym} 1510 -200 0 0 {name=l35 sig_type=std_logic lab=vb0}
+N 1470 -270 1470 -30 {}
+N 1530 -200 1850 -200 {}
+C {lab_wire.sym} 1560 -200 0 0 {name=l35 sig_type=std_logic lab=vb0}
 C {sg13g2_pr/npn13G2.sym} 1650 -100 0 0 {name=QR0_[1..21] model=npn13G2 spiceprefix=X Nx=1}
 N 1670 -100 1710 -100 {}
 C {lab_pin.sym} 1710 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -268,9 +268,9 @@ N 3070 -360 3070 -330 {}
 N 3070 -420 3070 -460 {}
 C {lab_wire.sym} 3070 -350 0 0 {name=l58 sig_type=std_logic lab=source1_[1..6]}
 T {mirror matches column 0} 2450 -330 0 0 0.18 0.18 {}
-N 3070 -270 3070 -200 {}
-N 3070 -200 3450 -200 {}
-C {lab_wire.sym} 3110 -200 0 0 {name=l59 sig_type=std_logic lab=vb1}
+N 3070 -270 3070 -30 {}
+N 3130 -200 3450 -200 {}
+C {lab_wire.sym} 3160 -200 0 0 {name=l59 sig_type=std_logic lab=vb1}
 C {sg13g2_pr/npn13G2.sym} 3250 -100 0 0 {name=QR1_[1..21] model=npn13G2 spiceprefix=X Nx=1}
 N 3270 -100 3310 -100 {}
 C {lab_pin.sym} 3310 -100 0 1 {name=l60 sig_type=std_logic lab=vss}
@@ -373,9 +373,9 @@ N 4670 -360 4670 -330 {}
 N 4670 -420 4670 -460 {}
 C {lab_wire.sym} 4670 -350 0 0 {name=l82 sig_type=std_logic lab=source2_[1..6]}
 T {mirror matches column 0} 4050 -330 0 0 0.18 0.18 {}
-N 4670 -270 4670 -200 {}
-N 4670 -200 5050 -200 {}
-C {lab_wire.sym} 4710 -200 0 0 {name=l83 sig_type=std_logic lab=vb2}
+N 4670 -270 4670 -30 {}
+N 4730 -200 5050 -200 {}
+C {lab_wire.sym} 4760 -200 0 0 {name=l83 sig_type=std_logic lab=vb2}
 C {sg13g2_pr/npn13G2.sym} 4850 -100 0 0 {name=QR2_[1..21] model=npn13G2 spiceprefix=X Nx=1}
 N 4870 -100 4910 -100 {}
 C {lab_pin.sym} 4910 -100 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -478,9 +478,9 @@ N 6270 -360 6270 -330 {}
 N 6270 -420 6270 -460 {}
 C {lab_wire.sym} 6270 -350 0 0 {name=l106 sig_type=std_logic lab=source3_[1..6]}
 T {mirror matches column 0} 5650 -330 0 0 0.18 0.18 {}
-N 6270 -270 6270 -200 {}
-N 6270 -200 6650 -200 {}
-C {lab_wire.sym} 6310 -200 0 0 {name=l107 sig_type=std_logic lab=vb3}
+N 6270 -270 6270 -30 {}
+N 6330 -200 6650 -200 {}
+C {lab_wire.sym} 6360 -200 0 0 {name=l107 sig_type=std_logic lab=vb3}
 C {sg13g2_pr/npn13G2.sym} 6450 -100 0 0 {name=QR3_[1..21] model=npn13G2 spiceprefix=X Nx=1}
 N 6470 -100 6510 -100 {}
 C {lab_pin.sym} 6510 -100 0 1 {name=l108 sig_type=std_logic lab=vss}
@@ -559,3 +559,51 @@ C {lab_pin.sym} 7890 540 0 0 {name=l120 sig_type=std_logic lab=vb3}
 N 7890 540 7950 540 {}
 C {lab_pin.sym} 7890 580 0 0 {name=l121 sig_type=std_logic lab=vbn}
 N 7890 580 7950 580 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 0 0 0 {name=PC0_[1..6] model=sg13_hv_pmos spiceprefix=X w=120u l=0.6u ng=12 m=1}
+N 1470 0 1500 0 {}
+N 1500 0 1500 -45 {}
+N 1500 -45 1470 -45 {}
+C {lab_wire.sym} 1470 -120 0 0 {name=l122 sig_type=std_logic lab=cascode0_[1..6]}
+N 1430 0 1390 0 {}
+C {lab_pin.sym} 1390 0 0 0 {name=l123 sig_type=std_logic lab=segment0_1}
+N 1470 30 1470 60 {}
+N 1470 60 1530 60 {}
+N 1530 60 1530 -200 {}
+T {cascodes, each bulk at its own source.
+The gate on a segment foot (0.3 V) keeps
+Vdb at most 1.46 V at ff, 85 C, 2.625 V.
+0.6 um leaves the mirror output 0.52 V
+at slow_cold, pin code 7} 1250 90 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3050 0 0 0 {name=PC1_[1..6] model=sg13_hv_pmos spiceprefix=X w=120u l=0.6u ng=12 m=1}
+N 3070 0 3100 0 {}
+N 3100 0 3100 -45 {}
+N 3100 -45 3070 -45 {}
+C {lab_wire.sym} 3070 -120 0 0 {name=l124 sig_type=std_logic lab=cascode1_[1..6]}
+N 3030 0 2990 0 {}
+C {lab_pin.sym} 2990 0 0 0 {name=l125 sig_type=std_logic lab=segment1_1}
+N 3070 30 3070 60 {}
+N 3070 60 3130 60 {}
+N 3130 60 3130 -200 {}
+T {cascodes match column 0} 2850 90 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4650 0 0 0 {name=PC2_[1..6] model=sg13_hv_pmos spiceprefix=X w=120u l=0.6u ng=12 m=1}
+N 4670 0 4700 0 {}
+N 4700 0 4700 -45 {}
+N 4700 -45 4670 -45 {}
+C {lab_wire.sym} 4670 -120 0 0 {name=l126 sig_type=std_logic lab=cascode2_[1..6]}
+N 4630 0 4590 0 {}
+C {lab_pin.sym} 4590 0 0 0 {name=l127 sig_type=std_logic lab=segment2_1}
+N 4670 30 4670 60 {}
+N 4670 60 4730 60 {}
+N 4730 60 4730 -200 {}
+T {cascodes match column 0} 4450 90 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6250 0 0 0 {name=PC3_[1..6] model=sg13_hv_pmos spiceprefix=X w=120u l=0.6u ng=12 m=1}
+N 6270 0 6300 0 {}
+N 6300 0 6300 -45 {}
+N 6300 -45 6270 -45 {}
+C {lab_wire.sym} 6270 -120 0 0 {name=l128 sig_type=std_logic lab=cascode3_[1..6]}
+N 6230 0 6190 0 {}
+C {lab_pin.sym} 6190 0 0 0 {name=l129 sig_type=std_logic lab=segment3_1}
+N 6270 30 6270 60 {}
+N 6270 60 6330 60 {}
+N 6330 60 6330 -200 {}
+T {cascodes match column 0} 6050 90 0 0 0.18 0.18 {}

@@ -363,8 +363,9 @@ Crossed corners
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI,
 with ``signoff sim --samples 0`` on 2026-12-20 (schematic, except ``core_static``, which simulates the
 extracted core). Temperature is 27 C and VCC 2.5 V where the column does not say otherwise. Every row and budget
-holds at the six crossings asked for. A seventh case, fast and hot at the high supply, breaks the PDK's hv PMOS
-drain-bulk limit.
+holds at the six crossings asked for. A seventh case, fast and hot at the high supply, broke the PDK's hv PMOS
+drain-bulk limit until the column mirror outputs got their cascodes (next section). The table was run before
+them.
 
 .. list-table::
    :header-rows: 1
@@ -442,16 +443,65 @@ drain-bulk limit.
      - 0.865
      - 0.900
 
-At ff/bcs, 85 C and 2.625 V every hv PMOS output of the column mirrors reaches a drain-bulk voltage of 1.646 V at
-pin code 0, against the PDK's ``VDB_MAX`` of 1.6 V. Its bulk is tied to its source, so Vdb is its Vsd, which is
-largest at the lowest current, the highest supply and the lowest reference Vbe. A drain resistor would fix that
-case, but its drop grows with current and would take the headroom that pin code 7 needs at slow_cold, where the
-output has only 0.74 V of Vsd. A cascode with its own bias is the likely fix and is not built, so the case is
-listed in signoff/pending. It sits at no sign-off corner, which is why no row caught it.
+At ff/bcs, 85 C and 2.625 V every hv PMOS output of the column mirrors reached a drain-bulk voltage of 1.646 V
+at pin code 0, against the PDK's ``VDB_MAX`` of 1.6 V. The case sits at no sign-off corner, which is why no row
+caught it. The cascodes of the next section hold it to 1.459 V.
 
 Two budgets come close at the crossings without a row to see them. With every pin at 7 the carry switch that is
 off reaches 1.512 V of Vce at ss/wcs, 0 C and 2.625 V (the budget is 1.5 V, the PDK's vce_max 1.6 V), and the
 burst bench draws 724 mW there. The power limit is stated at typical, where the burst bench reads 692 mW.
+
+Cascodes on the column mirror outputs
+-------------------------------------
+
+At ff MOS with bcs HBT, res and cap, 85 C and VCC 2.625 V, the column references sit lowest (vb 0.80 V at pin
+code 0) and each mirror output PMOS had 1.646 V of Vsd. With its bulk at its own source this is also its Vdb,
+over the PDK's VDB_MAX of 1.6 V (192 device-limit-code counts on the slopes bench). A drain resistor cannot fix
+it, because its drop grows with the pin code while the excess is at pin code 0, and slow_cold at pin code 7
+leaves each output only 0.74 V.
+
+Each of the 24 outputs now has its own hv PMOS cascode (``XPCk_1`` to ``XPCk_6``, ``w=120u l=0.6u ng=12``),
+bulk at its own source, between the mirror output and vb_k. Its gate sits on the emitter foot of the column's
+first fixed segment (``segmentk_1``, 0.28 V at ff and 85 C, 0.33 V at slow_cold), which costs no current and
+does not load the mirror. The cascode then sits one Vsg above that foot, so it takes 0.14 V or more of the
+drain voltage at the crossed case and is pushed into triode at slow_cold, where the mirror output keeps 0.52 V
+of Vsd at pin code 7.
+
+The length sets the trade between the two ends. All runs below are ``signoff sim --samples 0`` on 2026-12-20,
+schematic, with the cascode gate on ``segmentk_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode
+     - ff/bcs, 85 C, 2.625 V: hv PMOS Vdb, V
+     - slow_cold: mirror output Vsd at pin code 7, V
+     - slow_cold: slope error %
+   * - none (before)
+     - 1.646
+     - 0.742
+     - 0.69
+   * - ``l=1u``
+     - 1.367
+     - 0.42
+     - 0.87
+   * - ``l=0.45u``
+     - 1.509
+     - 0.57
+     - 0.71
+   * - ``l=0.6u`` (kept)
+     - 1.459
+     - 0.52
+     - 0.74
+
+At ``l=1u`` the mirror output loses 0.18 % of current at pin code 7 and slow_cold. At ``l=0.45u`` the crossed
+case keeps only 91 mV of margin, which we judged too little for mismatch. The unit currents, their ratio and the
+mirror instances are unchanged, and the sign-off corners move by at most 0.08 % of slope error.
+
+With the cascodes, the crossed case reads 0 SOA counts on the slopes and linearity benches, an hv PMOS margin
+of 0.141 V, 0.86 % slope error and 1.026 V of least tail Vce (``signoff sim --samples 0``, schematic, 2026-12-20).
+The bias fault still reads 3.55 % on the slopes bench and 3.36 % on the model bench at tt. The burst, encoder
+and core_static benches were not rerun at the crossed case.
 
 Leaf schematics
 ---------------
