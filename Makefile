@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise logic flow
+.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise logic flow plots
 all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice)
@@ -97,3 +97,13 @@ build/noise.log: benches/noise.sp benches/static_drive.inc
 	for corner in tt slow_cold slow_hot fast_cold; do \
 	    signoff sim benches/records.toml noise --corner $$corner --samples 0 || exit 1; done >$@.part
 	mv $@.part $@
+
+# datasheet plots, from the run folders of make signoff, make sfdr-sweep and the layout
+RUNS := build/signoff/twill_ladder/spec
+plots: picture
+	python3 scripts/datasheet_plots.py transfer doc/datasheet_transfer.png \
+	    --transistors $(RUNS)/model/tt/model_transfer.txt --model $(RUNS)/model/tt/model_levels.txt
+	python3 scripts/datasheet_plots.py linearity doc/datasheet_linearity.png $(RUNS)/linearity/tt_sample_*/linearity.txt
+	python3 scripts/datasheet_plots.py spectrum doc/datasheet_spectrum.png --wave $(RUNS)/spectrum/tt/spectrum.txt \
+	    --codes benches/spectrum.codes --start 2.8e-9 --period 100e-12
+	python3 scripts/datasheet_plots.py sweep doc/datasheet_sfdr_sweep.png $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)

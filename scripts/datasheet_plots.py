@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import linearity  # noqa: E402
+import model_bench  # noqa: E402
 import sfdr  # noqa: E402
 import waves  # noqa: E402
 from waves import FULL_CODE, InputError  # noqa: E402
@@ -42,17 +43,32 @@ def static_table(path):
     return codes[order], vdiff[order]
 
 
-def plot_transfer(sets, output):
+def model_bench_sets(transistors, model):
+    """Levels of the model bench's pin sets: the transistors' static transfer and the model's, by pin set."""
+    names, data = model_bench.whole_steps(transistors)
+    measured = model_bench.transfer_table(transistors, names, data)
+    names, data = waves.read_table(model)
+    modelled = model_bench.transfer_table(model, names, data)
+    missing = sorted(set(measured) - set(modelled))
+    if missing:
+        raise InputError(f"{model} lacks the pin sets {missing}")
+    return measured, modelled
+
+
+def plot_transfer(transistors, model, output):
+    measured, modelled = model_bench_sets(transistors, model)
     fig, axes = figure()
-    for label, path in sets:
-        codes, vdiff = static_table(path)
-        axes.plot(codes, vdiff, marker=".", markersize=3, linewidth=0.8, label=label)
+    codes = np.arange(FULL_CODE + 1)
+    for pins in model_bench.PIN_SETS:
+        label = ",".join(str(pin) for pin in pins)
+        line, = axes.plot(codes, measured[pins], marker=".", markersize=3, linewidth=0, label=f"{label} transistors")
+        axes.plot(codes, modelled[pins], linewidth=0.8, color=line.get_color(), label=f"{label} model")
     for boundary in (16, 32, 48):
         axes.axvline(boundary, color="0.6", linewidth=0.6, linestyle=":")
     axes.set_xlabel("code")
     axes.set_ylabel("V(OUTP) - V(OUTN) (V)")
     axes.set_xlim(0, FULL_CODE)
-    axes.legend(title="P0, P1, P2, P3", fontsize=8)
+    axes.legend(title="P0,P1,P2,P3", fontsize=7, ncol=2, loc="lower right")
     save(fig, output)
 
 
@@ -139,7 +155,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="plot", required=True)
     transfer = commands.add_parser("transfer")
     transfer.add_argument("output")
-    transfer.add_argument("--set", nargs=2, action="append", required=True, metavar=("LABEL", "TABLE"))
+    transfer.add_argument("--transistors", required=True, help="the model bench's model_transfer.txt")
+    transfer.add_argument("--model", required=True, help="the model bench's model_levels.txt")
     samples = commands.add_parser("linearity")
     samples.add_argument("output")
     samples.add_argument("tables", nargs="+")
@@ -156,7 +173,7 @@ def main(argv=None):
 
     try:
         if args.plot == "transfer":
-            plot_transfer(args.set, args.output)
+            plot_transfer(args.transistors, args.model, args.output)
         elif args.plot == "linearity":
             print(f"worst sample: {plot_linearity(args.tables, args.output)}")
         elif args.plot == "spectrum":

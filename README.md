@@ -146,14 +146,20 @@ bench and reset test in Icarus.
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy and pytest, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
 make            # netlist the leaf schematics with xschem and draw the core into build/
 make picture    # redraw doc/core_layout.png from build/core.gds
+make logic      # the register bench and reset test in Icarus
+make flow       # twill_cfg through the stock OpenROAD flow, timed at the slow and fast corners
 make check      # the tests: pytest, then signoff run on every configuration in signoff/
+make sfdr-sweep # SFDR at tt for sines in bins 5 to 61 (eight whole-circuit runs, not part of CI)
+make noise      # the output noise estimate from .noise at every corner (not part of CI)
+make plots      # the datasheet's plots from the runs of make check and the two targets above
 ```
 
 `.ci/run` installs what it needs and runs `make check`. While designing, one bench at one corner runs with
@@ -165,9 +171,12 @@ make check      # the tests: pytest, then signoff run on every configuration in 
 |---|---|
 | cells/ | leaf cells, one xschem schematic each, with the reason for each size beside its device |
 | spice/ | hand-written SPICE above the leaves, up to the top cell `twill_ladder` |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the configuration register twill_cfg |
+| flow/ | its OpenROAD flow settings, constraints and timing script |
 | benches/ | ngspice testbenches and their stimulus |
 | scripts/ | measurement code and generators |
 | tests/ | pytest tests of the scripts, their cases and the planted faults |
 | layout/ | the Magic script of the drawn core, its PCell generator and the picture script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
