@@ -92,9 +92,11 @@ $(SWEEP)/bin%/sfdr.log: $(SWEEP)/bin%/spectrum.sp $(SWEEP)/bin%/spectrum_stimulu
 
 noise: build/noise.log
 
-build/noise.log: benches/noise.sp benches/static_drive.inc
+# the resistor check shows that the poly resistors make thermal noise in .noise
+build/noise.log: benches/noise.sp benches/static_drive.inc benches/resistor_noise.sp
 	@mkdir -p build
 	for corner in tt slow_cold slow_hot fast_cold; do \
+	    signoff sim benches/records.toml resistor_noise --corner $$corner --samples 0 || exit 1; \
 	    signoff sim benches/records.toml noise --corner $$corner --samples 0 || exit 1; done >$@.part
 	mv $@.part $@
 

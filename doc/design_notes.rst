@@ -216,18 +216,18 @@ The figures come from a finite-difference solution of the metal sheets, with eac
 injecting its current evenly, and the sheet and via values of the kit's Magic extraction file.
 Via1 to Via4 count 9 ohm a cut (20 ohm at the high-end corner) and TopVia1 2.2 ohm (4.0 ohm).
 
-==============================================================  ==========  ================
-Path                                                             typ (mohm)  high-end (mohm)
-==============================================================  ==========  ================
-End-to-end joint inside a 2R leg (R1-R2, R3-R4, R5-R6, R7-R8)     7.6         9.3
-Three-head node, single head to either head of the pair           23.8        31.3
-Three-head node, between the two heads of the pair                49.2        66.6
-Supply heads R1 and R3 to the TopMetal straps                     37          59
-Supply head R7 to the top of the TopMetal straps                  57          89
-Supply head R5 to the top of the TopMetal straps                  70          104
-Tail emitter strap to its rppd head                               62          100
-rppd foot to the TopMetal return, per tail (second layout)        257 to 296
-==============================================================  ==========  ================
+=============================================================  ==========  ===============
+Path                                                           typ (mohm)  high-end (mohm)
+=============================================================  ==========  ===============
+End-to-end joint inside a 2R leg (R1-R2, R3-R4, R5-R6, R7-R8)  7.6         9.3
+Three-head node, single head to either head of the pair        23.8        31.3
+Three-head node, between the two heads of the pair             49.2        66.6
+Supply heads R1 and R3 to the TopMetal straps                  37          59
+Supply head R7 to the top of the TopMetal straps               57          89
+Supply head R5 to the top of the TopMetal straps               70          104
+Tail emitter strap to its rppd head                            62          100
+rppd foot to the TopMetal return, per tail (second layout)     257 to 296
+=============================================================  ==========  ===============
 
 The two node figures give a star of about 25 mohm (33 mohm) for each head of the pair and about
 zero for the single head. The Via1 cuts inside the npn13G2 cell (80 cuts, 0.11 ohm) belong to the
@@ -306,32 +306,32 @@ therefore widens in steps towards the landing (2.5, 4.5 and 6 um past one, two a
 collectors). Node p0 serves the carry and bit 0 quads, so its trunk carries 27.6 mA while each of
 its two landings carries 13.8 mA.
 
-=====================================  =======  ==================  =========  ======
-Path                                   Current  Drawn               Limit      Margin
-=====================================  =======  ==================  =========  ======
-Collector finger, Metal1               3.45 mA  7.4 um              7.4 mA     2.14
-Collector Via1 and Via2, each          3.45 mA  60 cuts             24.0 mA    6.96
-Strap, Metal3, past one collector      3.45 mA  2.5 um              5.0 mA     1.45
-Strap, Metal3, past two collectors     6.9 mA   4.5 um              9.0 mA     1.30
-Strap, Metal3, past three collectors   10.35 mA 6.0 um              12.0 mA    1.16
-Landing Via3 and Via4, p1 and p2       13.8 mA  48 cuts             19.2 mA    1.39
-Landing Via3 and Via4, p0 (per quad)   13.8 mA  60 cuts             24.0 mA    1.74
-Landing TopVia1, p0, p1 and p2         13.8 mA  12 cuts             16.8 mA    1.22
-Landing Via3 and Via4, outp            13.8 mA  84 cuts             33.6 mA    2.43
-Trunk over the quads, TopMetal1, p0    27.6 mA  2.6 um              39.0 mA    1.41
-Trunk over the quads, TopMetal1, p1    13.8 mA  2.1 um              31.5 mA    2.28
-Trunk over the quads, TopMetal1, p2    13.8 mA  2.1 um              31.5 mA    2.28
-Trunk over the ladder, TopMetal1, p0   27.6 mA  2.6 um              39.0 mA    1.41
-Trunk over the ladder, TopMetal1, p1   13.8 mA  2.1 um              31.5 mA    2.28
-Trunk over the ladder, TopMetal1, p2   13.8 mA  2.1 um              31.5 mA    2.28
-Junction TopVia1, p0                   27.6 mA  36 cuts             50.4 mA    1.83
-Trunk, Metal4 and Metal5, outp         13.8 mA  3.8 um + 3.8 um     15.2 mA    1.10
-Junction Via1 and Via2, p0             27.6 mA  136 cuts            54.4 mA    1.97
-Junction Via3 and Via4, p0             27.6 mA  165 cuts            66.0 mA    2.39
-Junction Via3, p1                      13.8 mA  198 cuts            79.2 mA    5.74
-Junction Via3, p2                      13.8 mA  165 cuts            66.0 mA    4.78
-Junction Via1 to Via4, outp            13.8 mA  77 cuts             30.8 mA    2.23
-=====================================  =======  ==================  =========  ======
+=====================================  ========  ==================  =========  ======
+Path                                   Current   Drawn               Limit      Margin
+=====================================  ========  ==================  =========  ======
+Collector finger, Metal1               3.45 mA   7.4 um              7.4 mA     2.14
+Collector Via1 and Via2, each          3.45 mA   60 cuts             24.0 mA    6.96
+Strap, Metal3, past one collector      3.45 mA   2.5 um              5.0 mA     1.45
+Strap, Metal3, past two collectors     6.9 mA    4.5 um              9.0 mA     1.30
+Strap, Metal3, past three collectors   10.35 mA  6.0 um              12.0 mA    1.16
+Landing Via3 and Via4, p1 and p2       13.8 mA   48 cuts             19.2 mA    1.39
+Landing Via3 and Via4, p0 (per quad)   13.8 mA   60 cuts             24.0 mA    1.74
+Landing TopVia1, p0, p1 and p2         13.8 mA   12 cuts             16.8 mA    1.22
+Landing Via3 and Via4, outp            13.8 mA   84 cuts             33.6 mA    2.43
+Trunk over the quads, TopMetal1, p0    27.6 mA   2.6 um              39.0 mA    1.41
+Trunk over the quads, TopMetal1, p1    13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the quads, TopMetal1, p2    13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p0   27.6 mA   2.6 um              39.0 mA    1.41
+Trunk over the ladder, TopMetal1, p1   13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p2   13.8 mA   2.1 um              31.5 mA    2.28
+Junction TopVia1, p0                   27.6 mA   36 cuts             50.4 mA    1.83
+Trunk, Metal4 and Metal5, outp         13.8 mA   3.8 um + 3.8 um     15.2 mA    1.10
+Junction Via1 and Via2, p0             27.6 mA   136 cuts            54.4 mA    1.97
+Junction Via3 and Via4, p0             27.6 mA   165 cuts            66.0 mA    2.39
+Junction Via3, p1                      13.8 mA   198 cuts            79.2 mA    5.74
+Junction Via3, p2                      13.8 mA   165 cuts            66.0 mA    4.78
+Junction Via1 to Via4, outp            13.8 mA   77 cuts             30.8 mA    2.23
+=====================================  ========  ==================  =========  ======
 
 The first cut ran the trunks on Metal4 at 2.3 to 3 um and the straps on Metal3 at 2.5 um, three to six
 times over the limit. The trunks now run on TopMetal1 from each trunk's lowest quad to its ladder junction, so
@@ -496,12 +496,32 @@ schematic, with the cascode gate on ``segmentk_1``.
 
 At ``l=1u`` the mirror output loses 0.18 % of current at pin code 7 and slow_cold. At ``l=0.45u`` the crossed
 case keeps only 91 mV of margin, which we judged too little for mismatch. The unit currents, their ratio and the
-mirror instances are unchanged, and the sign-off corners move by at most 0.08 % of slope error.
+mirror instances are unchanged, and the sign-off corners move by at most 0.08 % of slope error. The 24 new
+instances changed every mismatch sample's draw, so the worst of the 20 INL samples moved from 0.26 to 0.32 LSB
+(slow_hot) while the mean stayed at 0.12 to 0.13 LSB (CI runs of commits 0d01717 and 6eb8371).
 
 With the cascodes, the crossed case reads 0 SOA counts on the slopes and linearity benches, an hv PMOS margin
 of 0.141 V, 0.86 % slope error and 1.026 V of least tail Vce (``signoff sim --samples 0``, schematic, 2026-12-20).
 The bias fault still reads 3.55 % on the slopes bench and 3.36 % on the model bench at tt. The burst, encoder
 and core_static benches were not rerun at the crossed case.
+
+Model currents read beside the reset code
+-----------------------------------------
+
+The model bench first read each column's unit current at pin code P with all four columns at P. Compared with
+the transistors at (7, 0, 0, 0), the model then read 0.147 LSB of INL error at slow_hot, close to the 0.2 LSB
+limit. The columns load each other through the shared master, so column 0 ran 0.8 % above its reading and the
+others 0.3 % below. The bench now reads each column at every pin code with the other three at the reset code 3,
+which brings the error to 0.037 LSB at slow_hot (``signoff sim ... model --samples 0``, 2026-12-20). It also
+lowers the bias fault's model slope error from 3.55 % to 3.36 % at tt, still above the 3 % row.
+
+CSN latency range in the register's constraints
+------------------------------------------------
+
+The first constraints gave the CSN clock a source latency of 2 to 5 ns, for the host's CSN edge after falling
+SCLK. OpenSTA then launched and captured one CSN edge at opposite ends of the range, and the pins' hold failed by
+2.2 ns at the slow corner. CSN is now a clock that rises 2 ns after a falling SCLK edge with twice the SCLK
+period and no latency range, and both corners have positive slack.
 
 Leaf schematics
 ---------------

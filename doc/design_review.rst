@@ -95,14 +95,16 @@ Cases of the second reading
        agree on the mirrored order.
      - medium
      - The word is {P3, P2, P1, P0} with P3[2] shifted in first. The logic bench must send four unequal codes.
-     - Owed: twill_cfg and its bench (listed in signoff/pending).
+     - The logic bench (row ``logic_bench``) sends six unequal words, among them (7,0,0,0) and (0,7,3,5), and checks
+       the model's output, and the ``cfg_order`` fault entry reverses the column fields.
    * - 4
      - A model that scales nominal currents by the ideal (5 + P)/8 passes its INL row at equal currents and is
        0.4 LSB off for a programmed transfer.
      - medium
      - The model takes its unit currents from block simulations at each pin code and is compared also at pin codes
        7,0,0,0 and 0,7,3,5.
-     - Owed: the model and its bench (listed in signoff/pending).
+     - The model bench (row ``model_inl``) takes each column's unit current at every pin code from bias and core
+       runs at its corner and compares the model at the three pin sets.
 
 Findings on the first build and the plan for the drawn core
 -----------------------------------------------------------
@@ -140,7 +142,7 @@ Findings on the first build and the plan for the drawn core
      - high
      - The slope error is read against the mean slope of the four columns at pin code 3.
      - ``tests/test_slopes.py`` (a column 4 % low at every pin code) and the ``bias_reference`` fault entry on the
-       row ``slopes``. The model's own slope row is owed by the model build.
+       row ``slopes``, and its second entry on the model bench's own row ``model_slopes``.
    * - 13
      - A fault aimed at ``function_typ`` would rerun the whole transfer after the main phase of CI.
      - medium
@@ -155,7 +157,7 @@ Findings on the first build and the plan for the drawn core
      - SDO returned the first word one bit late, because it showed the bit shifted out on the last rising edge.
      - medium
      - SDO shows the top bit of the shift register, re-timed on falling SCLK and reset with the rest.
-     - Owed: twill_cfg and its bench (listed in signoff/pending).
+     - The logic bench reads every word back on SDO, and the reset test checks SDO after reset.
    * - 16
      - The static benches counted SOA messages that the PSP models print at Newton steps, so their SOA rows
        judged points that were never solved.

@@ -9,7 +9,7 @@ create_clock -name sclk -period $sclk_period [get_ports sclk]
 # CSN is the load clock and also data to the SCLK registers. The host moves it 2 to 5 ns after a falling
 # SCLK edge, so its clock rises 2 ns after one falling edge and falls 2 ns after the next, with twice the
 # SCLK period. We avoid a source latency range, because OpenSTA would then launch and capture one CSN edge
-# at opposite ends of it and fail the pins' hold by 3 ns.
+# at opposite ends of it and fail the pins' hold.
 create_clock -name csn -period [expr {2 * $sclk_period}] \
     -waveform [list [expr {$sclk_period / 2 + 2.0}] [expr {1.5 * $sclk_period + 2.0}]] [get_ports csn]
 

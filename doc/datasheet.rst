@@ -1,0 +1,398 @@
+twill-ladder datasheet
+======================
+
+twill-ladder is a 6-bit, 10 GSa/s differential current-steering DAC macro on IHP SG13G2, made to drive the
+modulator of a PAM-4 optical transmitter. Its DC transfer is piecewise linear and programmable. Each quarter of
+the code range has its own slope, set by a 3-bit pin code, so the driver can pre-distort a nonlinear modulator.
+With every pin code equal the macro is an ordinary linear 6-bit DAC.
+
+Four columns of npn13G2 switch pairs fill from left to right. The two MSBs (D5, D4) select the active column,
+which takes the four LSBs, while the columns to its left are full and those to its right are off. Column k
+carries a unit current I_k = I_nom (5 + P_k)/8 with I_nom = 2.3 mA, so P_k = 3 is nominal and the slopes span
+5/8 to 12/8 of nominal in steps of 1/8. Every switch steers its unit current into one of two R-2R ladders of
+25 ohm rsil units, and the output node of each ladder is back-terminated by the 50 ohm load alone.
+
+::
+
+   D5..D0 ─► input flops ─► column encoder ─► 19 retiming flops ─► pre-drivers ─► 5 switch quads ─► R-2R ladders ─► OUTP/OUTN
+   CKP/CKN ─► clock receiver ─► clock tree ─────────┘
+   IREF ─► bias ─► column references (P0..P3) ─► column tails
+   SCLK/SDI/CSN/RSTN ─► twill_cfg ─► P0..P3, SDO
+
+Ports
+-----
+
+========================= ========= ============================== =====================================================
+Port                      Direction Level                          Notes
+========================= ========= ============================== =====================================================
+VCC, VSS                  supply    2.375 to 2.625 V, 0 V          one analog supply, 0 to 85 C
+D5P/D5N .. D0P/D0N        in        CML, high VCC, low VCC - 0.3 V 10 Gb/s, captured on the rising CKP - CKN crossing
+CKP, CKN                  in        CML, 300 mV per side           10 GHz, terminated 50 ohm to VCC on chip
+IREF                      in        about 1.2 V                    200 uA sunk from an external reference
+OUTP, OUTN                out       VCC - 0.05 to VCC - 0.91 V     each into 50 ohm to VCC, with up to 100 fF of pad
+SCLK, SDI, CSN, RSTN, SDO logic     1.2 V CMOS                     configuration register twill_cfg, SPI mode 0
+========================= ========= ============================== =====================================================
+
+The current-setting pins P0..P3 are internal and are driven by twill_cfg. After reset every column is at
+P = 3.
+
+Data timing
+-----------
+
+Each D pin is captured by the rising crossing of CKP and CKN at the pins. The clock reaches the input flops
+through the receiver and two buffers, 23 ps after the pin crossing at fast_cold and 38 ps after it at slow_hot,
+so the data window starts at the crossing.
+
+=============================================== ====================================== ==============
+Parameter                                       Value                                  Condition
+=============================================== ====================================== ==============
+Setup, D valid (50 %) before the crossing       0 ps                                   every corner
+Hold, D valid (50 %) after the crossing         60 ps                                  every corner
+D edges (10 to 90 %)                            20 ps                                  100 ohm source
+Latency                                         one clock cycle plus about 44 ps       tt
+=============================================== ====================================== ==============
+
+The transfer bench holds each code only inside the window and drives its complement for the rest of the
+period, so setup and hold are tested at their limits on every code.
+
+Transfer function
+-----------------
+
+A switch that is on steers its unit current into the OUTN ladder, and one that is off into the OUTP ladder.
+The ladders weight the switches of a column at 1 (carry and b0), 2, 4 and 8, so a full column is 16 units, and
+the differential output is
+
+   V(OUTP) - V(OUTN) = (2 u - U) LSB_se,   LSB_se = I_nom (2R || RL) / 8,
+
+where u is the sum of the on units, each scaled by (5 + P_k)/8, and U the same sum with every switch on. With
+every pin at 3, u equals the code and LSB_se is 7.19 mV at tt. The carry switch of column 3 is always off, which
+gives a fixed offset of -1 LSB_se.
+
+For example, (P0, P1, P2, P3) = (7, 0, 0, 0) makes the first quarter of the codes 12/5 times as steep as the
+other three, and (0, 7, 3, 5) gives the slopes 5, 12, 8 and 10 eighths from the bottom quarter up. The plot
+shows the static transfer of the transistors at three pin sets and the real-number model's transfer with
+parameters taken from block runs at the same corner (model bench at tt, CI run of commit 6eb8371).
+
+.. image:: datasheet_transfer.png
+
+Configuration register
+----------------------
+
+twill_cfg is a 12-bit SPI register (mode 0) built from the PDK's 1.2 V standard cells. The host shifts the
+word {P3, P2, P1, P0} in on rising SCLK while CSN is low, P3[2] first and P0[0] last, and CSN rising copies
+it to the pins. A frame of fewer than 12 bits leaves the pins unchanged, and a longer one loads its last
+12 bits, so several registers can be chained through SDO. SDO shows the top bit of the shift register,
+re-timed on falling SCLK and held while CSN is high, so the next frame reads the word back on its rising edges.
+RSTN is asynchronous and active low. It sets every column to P = 3 and clears the shift register, the bit count
+and SDO.
+
+===== ===== =====
+Bits  Field Reset
+===== ===== =====
+11:9  P3    3
+8:6   P2    3
+5:3   P1    3
+2:0   P0    3
+===== ===== =====
+
+For example, (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 011 111 000.
+
+=================== ===========================================================================
+Parameter           Value
+=================== ===========================================================================
+SCLK                at most 50 MHz, low while idle
+SDI                 changes 2 to 5 ns after falling SCLK
+CSN falling         at least half an SCLK period before the first rising edge
+CSN rising          at least 2 ns after the last falling edge, half a period before the next rising edge
+SDO                 changes on falling SCLK, valid at least 5 ns before the next rising edge
+P0..P3              settle within 5 ns of CSN rising
+RSTN release        at least 2 ns after and 5 ns before any SCLK or CSN edge
+=================== ===========================================================================
+
+Results
+-------
+
+Every figure below comes from the CI run of commit 6eb8371 (``.ci/run`` on a clean clone, 2026-12-20) unless its
+row says otherwise. The whole-circuit and static benches simulate the leaf cells from their schematics around
+the drawn core, whose switch quads and ladders come from the capacitance-only extraction of its layout. The
+model rows compare the real-number model with those transistors at the same corner. The register rows come from
+Icarus on the RTL and from the stock OpenROAD flow. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+     - Source
+   * - function_typ, function
+     - transfer code_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole circuit
+   * - inl
+     - linearity inl_lsb, LSB
+     - 0.29
+     - 0.25
+     - 0.32
+     - 0.29
+     - at most 0.5
+     - static bench
+   * - dnl
+     - linearity dnl_lsb, LSB
+     - 0.22
+     - 0.19
+     - 0.24
+     - 0.21
+     - at most 0.5
+     - static bench
+   * - fullscale
+     - linearity fullscale_vppd, Vppd
+     - 0.904
+     - 0.912
+     - 1.004
+     - 0.807
+     - at least 0.7
+     - static bench
+   * - slopes
+     - slopes slope_error_pct, %
+     - 0.58
+     - 0.74
+     - 1.08
+     - 0.56
+     - at most 3
+     - static bench
+   * - sfdr
+     - spectrum sfdr_dbc, dBc
+     - 44.0
+     - 43.4
+     - 41.2
+     - 45.8
+     - at least 38 (stretch 45)
+     - whole circuit
+   * - power
+     - transfer power_mw, every pin at 3, mW
+     - 630
+     - 
+     - 
+     - 
+     - at most 700, tt
+     - whole circuit
+   * - model_inl
+     - model inl_error_lsb, LSB
+     - 0.015
+     - 0.021
+     - 0.037
+     - 0.008
+     - at most 0.2
+     - model against transistors
+   * - logic_bench
+     - logic failures
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - Icarus, RTL with the model
+   * - logic_reset
+     - logic unknown_outputs
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - Icarus, RTL
+   * - flow_violations
+     - flow route_violations
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - OpenROAD, routed
+   * - slack_slow
+     - flow worst_slack_slow_ns, ns
+     - 0.387
+     - 
+     - 
+     - 
+     - at least 0
+     - OpenROAD, slow Liberty
+   * - slack_fast
+     - flow worst_slack_fast_ns, ns
+     - 0.134
+     - 
+     - 
+     - 
+     - at least 0
+     - OpenROAD, fast Liberty
+
+Every SOA row of the benches reads 0 at every corner it runs at. The INL and DNL rows give the worst of 20
+mismatch samples at each corner.
+
+Power, ripple, noise and area
+-----------------------------
+
+The noise rows come from ``make noise`` on the same build (2026-12-20) and the others from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Source
+   * - Supply power, every pin at 3, mW
+     - 630
+     - 
+     - 
+     - 
+     - transfer bench, CI run
+   * - Supply power, every pin at 7, mW
+     - 692
+     - 
+     - 
+     - 
+     - burst bench, CI run
+   * - Clock ripple at static code 63, LSB
+     - 1.24
+     - 1.49
+     - 1.24
+     - 1.30
+     - transfer bench, CI run
+   * - Latency from the capturing crossing, clock cycles
+     - 1.44
+     - 1.50
+     - 1.55
+     - 1.36
+     - transfer bench, CI run
+   * - Output noise density at 1 GHz, nV/sqrt(Hz), differential
+     - 1.27
+     - 1.16
+     - 1.39
+     - 1.24
+     - make noise, estimate
+   * - Output noise density at 5 GHz, nV/sqrt(Hz), differential
+     - 1.04
+     - 1.01
+     - 1.22
+     - 0.94
+     - make noise, estimate
+   * - Output noise, 1 MHz to 5 GHz, uV rms, differential
+     - 91
+     - 86
+     - 103
+     - 84
+     - make noise, estimate
+   * - Model slope error of its own parameters, %
+     - 0.43
+     - 0.47
+     - 0.62
+     - 0.47
+     - model bench, CI run
+   * - Core area, um²
+     - 94,449
+     - 
+     - 
+     - 
+     - drawn core
+
+The clock-rate ripple is the peak-to-peak movement of the differential output at a static full-scale code, in
+LSB of the differential output. It comes from the retiming latches, which hand their tail current between their
+track and hold pairs at every clock edge. It aliases to DC in the SFDR measurement, so it appears as a clock spur
+at about -35 dBc of full scale on the modulator's drive.
+
+The noise figures are an estimate. ngspice has no periodic noise analysis, so ``benches/noise.sp`` runs
+``.noise`` on the bias, pre-drivers, core and loads at the static code 32 with every pin at 3, with the loads'
+own noise left out. One rsil and one rppd resistor in parallel (``benches/resistor_noise.sp``) read 1.012 to
+1.014 times the noise of 4kTR at 1 MHz at every corner, so the poly resistors do make noise in these runs. The clocked latches and the switching are not in the estimate.
+
+Linearity and spectrum
+----------------------
+
+The plots of this datasheet are drawn by ``make plots`` (``scripts/datasheet_plots.py``) from the output files of
+the runs named with each.
+
+INL and DNL of the worst of the 20 mismatch samples at tt (endpoint line, every pin at 3):
+
+.. image:: datasheet_linearity.png
+
+Spectrum of the differential output for the 128-sample sine in bin 29 (2.27 GHz) at tt. The tone at 7.73 GHz
+is the image of the sample-and-hold at 10 GSa/s minus the fundamental, which the SFDR search from bin 1 to 64
+leaves out:
+
+.. image:: datasheet_spectrum.png
+
+SFDR against output frequency at tt, for sines in bins 5 to 61 (``make sfdr-sweep`` on the same build, 2026-12-20, schematic cells around the extracted core). The dashed line
+is the same measurement of the ideal held 6-bit sequence, which bounds what any 6-bit converter reaches here:
+
+.. image:: datasheet_sfdr_sweep.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bin
+     - Frequency, GHz
+     - SFDR, dBc
+     - Ideal held sequence, dBc
+   * - 5
+     - 0.39
+     - 45.1
+     - 47.1
+   * - 13
+     - 1.02
+     - 46.8
+     - 46.8
+   * - 21
+     - 1.64
+     - 47.8
+     - 47.8
+   * - 29
+     - 2.27
+     - 44.0
+     - 45.7
+   * - 37
+     - 2.89
+     - 47.2
+     - 47.8
+   * - 45
+     - 3.52
+     - 44.3
+     - 44.6
+   * - 53
+     - 4.14
+     - 42.3
+     - 46.2
+   * - 61
+     - 4.77
+     - 43.2
+     - 43.2
+
+Layout
+------
+
+The drawn core holds the five switch quads and both ladders and is 94,449 um². The ladders sit at the top,
+mirrored about the centre, and the quads below them, bit 3 nearest the output. The bias, encoder, flops and
+pre-drivers are schematic in this build and have no layout.
+
+.. image:: core_layout.png
+
+Limitations
+-----------
+
+- The SFDR stretch goal of 45 dBc is missed at tt, slow_cold and slow_hot (41.2 to 44.0 dBc), and at bins 29, 45, 53 and 61 of the sweep at tt.
+- The wiring of the drawn core stays above the plan's 25 mohm on the ladder nodes, the supply heads and the tail
+  emitter joints. The simulated effect is at most 0.005 LSB of INL and 0.24 % of full scale.
+- At ss/wcs, 0 C and 2.625 V with every pin at 7, the off carry switch reaches 1.512 V of Vce (PDK limit 1.6 V) and
+  the macro draws 724 mW. The power limit is stated at typical.
+- The clock receiver's transient operating point is sensitive. Every run of this build solved it, but a changed
+  clock receiver should be checked at every corner.

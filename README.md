@@ -22,10 +22,14 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 
 ## Results
 
-The figures below come from the CI run of this build (`.ci/run` on a clean clone of commit e93ec78, 2026-12-20;
-later commits change only documents and a comment line of signoff/pending). Every row simulates the leaf cells from their schematics (netlisted by xschem) around the drawn core, whose
-switch quads and ladders come from the capacitance-only extraction of its layout. The limits are the
-specification's. `signoff run` prints the full table into `build/signoff/twill_ladder/spec/table.md`.
+The figures below come from the CI run of commit 6eb8371 (`.ci/run` on a clean clone, 2026-12-20). Later commits
+change documents, plots and the benches that run outside CI. Every transistor row simulates the leaf cells from
+their schematics (netlisted by xschem) around the drawn core, whose switch quads and ladders come from the
+capacitance-only extraction of its layout. The model rows compare the real-number model with those transistors
+at the same corner, and the register rows come from Icarus and the stock OpenROAD flow. The limits are the
+specification's. `signoff run` printed SIGNOFF PASS for both configurations, and writes the full table into
+`build/signoff/twill_ladder/spec/table.md`. The datasheet (`doc/datasheet.rst`) gives the same figures for a
+user of the macro.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -33,43 +37,57 @@ specification's. `signoff run` prints the full table into `build/signoff/twill_l
 | power | transfer power_mw, every pin at 3 | 630 | | | | at most 700, at tt |
 | sfdr | spectrum sfdr_dbc | 44.0 | 43.4 | 41.2 | 45.8 | at least 38 (stretch 45) |
 | | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | 45.7 | |
-| inl | linearity inl_lsb, worst of 20 samples | 0.19 | 0.16 | 0.21 | 0.19 | at most 0.5 |
-| dnl | linearity dnl_lsb, worst of 20 samples | 0.16 | 0.14 | 0.18 | 0.16 | at most 0.5 |
-| fullscale | linearity fullscale_vppd | 0.904 | 0.913 | 1.006 | 0.808 | at least 0.7 |
-| slopes | slopes slope_error_pct | 0.59 | 0.69 | 1.01 | 0.57 | at most 3 |
+| inl | linearity inl_lsb, worst of 20 samples | 0.29 | 0.25 | 0.32 | 0.29 | at most 0.5 |
+| dnl | linearity dnl_lsb, worst of 20 samples | 0.22 | 0.19 | 0.24 | 0.21 | at most 0.5 |
+| fullscale | linearity fullscale_vppd | 0.904 | 0.912 | 1.004 | 0.807 | at least 0.7 |
+| slopes | slopes slope_error_pct | 0.58 | 0.74 | 1.08 | 0.56 | at most 3 |
+| model_inl | model inl_error_lsb | 0.015 | 0.021 | 0.037 | 0.008 | at most 0.2 |
+| logic_bench | logic failures | 0 | | | | 0 |
+| logic_reset | logic unknown_outputs | 0 | | | | 0 |
+| flow_violations | flow route_violations | 0 | | | | 0 |
+| slack_slow | flow worst_slack_slow_ns | 0.387 | | | | at least 0 |
+| slack_fast | flow worst_slack_fast_ns | 0.134 | | | | at least 0 |
+| model_slopes (own) | model slope_error_pct | 0.43 | 0.47 | 0.62 | 0.47 | at most 3 |
 | burst_function (own) | burst code_errors, every pin at 7 | 0 | | | | 0, at tt |
 | burst_power (own) | burst power_mw, every pin at 7 | 692 | | | | at most 700, at tt |
 | switch_vce (own) | linearity vce_max_switch, V | 1.41 | 1.48 | 1.41 | 1.37 | at most 1.5 |
 | switch_vbc (own) | slopes vbc_on_max, V | 0.13 | 0.11 | 0.27 | 0.10 | at most 0.31 |
-| tail_vce (own) | slopes tail_vce_min, V | 0.78 | 0.56 | 0.62 | 0.97 | at least 0.4 |
+| tail_vce (own) | slopes tail_vce_min, V | 0.78 | 0.56 | 0.63 | 0.97 | at least 0.4 |
 | encoder_headroom (own) | encoder tail_drain_min_v, V | | 0.47 | | | at least 0.4, at slow_cold |
+| netlist_bench, netlist_reset (own) | flow netlist_failures, netlist_unknown_outputs | 0, 0 | | | | 0 |
 | soa_* (own) | SOA counts of every bench | 0 | 0 | 0 | 0 | 0 |
 | | transfer ripple_lsb at static code 63 | 1.24 | 1.49 | 1.24 | 1.30 | |
 | | transfer latency_cycles | 1.44 | 1.50 | 1.55 | 1.36 | |
 | core_fullscale | core_static fullscale_vppd, extracted core alone | 0.883 | 0.888 | 0.971 | 0.794 | at least 0.7 |
 
-The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity and slopes
-benches read every MOS and HBT terminal voltage at the 64 solved codes against the PDK's limits. The clock-rate
+The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity, slopes and model
+benches read every MOS and HBT terminal voltage at the solved codes against the PDK's limits. The clock-rate
 ripple at a static code has no limit. Its cause is in `doc/design_notes.rst`, as are the crossed corners, which
-were run once outside CI. The model and logic rows are not built yet and stand in `signoff/pending`, with the
-open items of this build. The largest INL and DNL of the 20 mismatch samples at each corner are shown. SFDR at
-slow_hot is 4.5 dB below the schematic's figure, because the extracted ladder nodes settle more slowly (design
-notes, ladder node capacitance of the drawn core).
+were run once outside CI. The largest INL and DNL of the 20 mismatch samples at each corner are shown. They rose
+from 0.21 and 0.18 LSB at worst in the previous build, because the column mirror cascodes added instances and so
+changed every sample's draw. The mean over the 20 samples stayed at 0.12 to 0.13 LSB of INL. SFDR at slow_hot is
+4.5 dB below the schematic's figure, because the extracted ladder nodes settle more slowly (design notes, ladder
+node capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own
+slope row, retime_in_phase on the burst bench, cfg_order on the logic bench, and ladder_short on the core's LVS)
+were all caught in the same run.
 
 ## Run time
 
-Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread, and the whole CI run took 21 minutes
-on 8 cores. The times below are the wall times of each run in the CI run above, with eight runs sharing the
-machine.
+Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread on an unshared machine. The times below
+are the wall times of each run in the CI run above, in which eleven ngspice runs shared 8 cores (CI's own and
+three runs of `make sfdr-sweep`), so they are about 1.6 times the unshared figures.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| transfer | 335 s | 396 s | 309 s | 407 s |
-| spectrum | 367 s | 433 s | 332 s | 436 s |
-| burst | 86 s | | | |
-| linearity, nominal run | 23 s | 28 s | 35 s | 34 s |
-| slopes | 25 s | 34 s | 54 s | 33 s |
-| encoder | | 91 s | | |
+| transfer | 589 s | 661 s | 525 s | 660 s |
+| spectrum | 597 s | 640 s | 529 s | 649 s |
+| burst | 119 s | | | |
+| linearity, nominal run | 67 s | 62 s | 142 s | 81 s |
+| slopes | 51 s | 73 s | 196 s | 67 s |
+| model | 242 s | 303 s | 629 s | 321 s |
+| encoder | | 144 s | | |
+| logic | 1 s | | | |
+| flow | 122 s | | | |
 
 ## Drawn core
 
