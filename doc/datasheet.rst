@@ -116,7 +116,8 @@ Every figure below comes from the CI run of commit 6eb8371 (``.ci/run`` on a cle
 row says otherwise. The whole-circuit and static benches simulate the leaf cells from their schematics around
 the drawn core, whose switch quads and ladders come from the capacitance-only extraction of its layout. The
 model rows compare the real-number model with those transistors at the same corner. The register rows come from
-Icarus on the RTL and from the stock OpenROAD flow. The limits are the specification's.
+Icarus on the RTL and from the stock OpenROAD flow. The limits are the specification's. The sign-off command
+printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run --release``).
 
 .. list-table::
    :header-rows: 1

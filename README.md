@@ -70,6 +70,8 @@ changed every sample's draw. The mean over the 20 samples stayed at 0.12 to 0.13
 node capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own
 slope row, retime_in_phase on the burst bench, cfg_order on the logic bench, and ladder_short on the core's LVS)
 were all caught in the same run.
+`signoff run signoff/twill_ladder.toml --release`, run once on a clone of the same commit after that CI run
+(2026-12-20, 25 minutes), printed SIGNOFF PASS with 31 of 31 spec items and 4 of 4 faults.
 
 ## Run time
 
