@@ -57,15 +57,19 @@ module twill_cfg_tb;
 
     // Host frame in mode 0: SDI changes while SCLK is low, and SDO is sampled on every rising edge.
     // CSN rises half a period after the last falling edge.
-    task automatic frame(input logic [31:0] bits, input int length, output logic [31:0] read);
+    task automatic shift_bits(input logic [31:0] bits, input int length, output logic [31:0] read);
         read = '0;
-        csn = 1'b0;
         for (int i = length - 1; i >= 0; i--) begin
             sdi = bits[i];
             #(SCLK_PERIOD / 2) sclk = 1'b1;
             read = {read[30:0], sdo};
             #(SCLK_PERIOD / 2) sclk = 1'b0;
         end
+    endtask
+
+    task automatic frame(input logic [31:0] bits, input int length, output logic [31:0] read);
+        csn = 1'b0;
+        shift_bits(bits, length, read);
         #(SCLK_PERIOD / 2) csn = 1'b1;
         #(SCLK_PERIOD);
     endtask
@@ -172,24 +176,14 @@ module twill_cfg_tb;
 
         // reset in the middle of a frame, then the rest of that frame
         csn = 1'b0;
-        for (int i = 11; i >= 6; i--) begin
-            sdi = WORD_2345[i];
-            #(SCLK_PERIOD / 2) sclk = 1'b1;
-            #(SCLK_PERIOD / 2) sclk = 1'b0;
-        end
+        shift_bits(WORD_2345[11:6], 6, read);
         #(SCLK_PERIOD / 4) rstn = 1'b0;
         #(SCLK_PERIOD / 4);
         check_pins(RESET_WORD, "reset in a frame");
         check(sdo === 1'b0, "reset in a frame: sdo not 0");
         check_transfer(RESET_WORD, "reset in a frame");
         rstn = 1'b1;
-        read = '0;
-        for (int i = 5; i >= 0; i--) begin
-            sdi = WORD_2345[i];
-            #(SCLK_PERIOD / 2) sclk = 1'b1;
-            read = {read[30:0], sdo};
-            #(SCLK_PERIOD / 2) sclk = 1'b0;
-        end
+        shift_bits(WORD_2345[5:0], 6, read);
         #(SCLK_PERIOD / 2) csn = 1'b1;
         #(SCLK_PERIOD);
         check(read[5:0] === 6'b0, $sformatf("rest of the frame after reset: read back %b", read[5:0]));

@@ -55,30 +55,27 @@ def finished(text, source):
         raise InputError(f"{source}: the simulation did not reach its $finish")
 
 
-def read_bench(text, source="twill_cfg_tb"):
-    """Failed checks of the register bench, once its count agrees with the FAIL lines it printed."""
+def tally(text, source, total, counted, marker, unit):
+    """The count a bench printed under `counted`, once it agrees with its marker lines and its total."""
     finished(text, source)
-    checks = count(text, "checks", source)
-    failures = count(text, "failures", source)
-    listed = len(re.findall(r"^FAIL ", text, re.MULTILINE))
-    if checks == 0:
-        raise InputError(f"{source}: no checks were made")
-    if failures != listed or failures > checks:
-        raise InputError(f"{source}: failures = {failures} against {listed} FAIL lines and {checks} checks")
-    return failures
+    whole = count(text, total, source)
+    found = count(text, counted, source)
+    listed = len(re.findall(rf"^{marker} ", text, re.MULTILINE))
+    if whole == 0:
+        raise InputError(f"{source}: nothing was checked ({total} = 0)")
+    if found != listed or found > whole:
+        raise InputError(f"{source}: {counted} = {found} against {listed} {marker} lines and {whole} {unit}")
+    return found
+
+
+def read_bench(text, source="twill_cfg_tb"):
+    """Failed checks of the register bench."""
+    return tally(text, source, "checks", "failures", "FAIL", "checks")
 
 
 def read_reset(text, source="twill_cfg_reset_tb"):
-    """Unknown or floating output bits of the reset test, once its count agrees with the lines it printed."""
-    finished(text, source)
-    checked = count(text, "checked_outputs", source)
-    unknown = count(text, "unknown_outputs", source)
-    listed = len(re.findall(r"^UNKNOWN ", text, re.MULTILINE))
-    if checked == 0:
-        raise InputError(f"{source}: no outputs were checked")
-    if unknown != listed or unknown > checked:
-        raise InputError(f"{source}: unknown_outputs = {unknown} against {listed} UNKNOWN lines and {checked} bits")
-    return unknown
+    """Unknown or floating output bits of the reset test."""
+    return tally(text, source, "checked_outputs", "unknown_outputs", "UNKNOWN", "output bits")
 
 
 def main(argv=None):
