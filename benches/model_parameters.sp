@@ -51,7 +51,7 @@ btest test 0 v=(abs(v(now)-64) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(next)-64) < 
 bdrawp outp 0 i=1m*v(test)
 bdrawn outn 0 i=1m*v(test)
 
-.include model_drive.inc
+.include static_drive.inc
 
 * node voltages only, without the devices' internal nodes
 .save nointernals

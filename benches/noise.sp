@@ -2,10 +2,20 @@ twill-ladder output noise: bias, pre-drivers, core and loads at static code 32, 
 
 * step 32 is code 32
 bcode_now code_now 0 v=v(now)
-bpin_now pin_now 0 v=3
 bcode_next code_next 0 v=v(next)
-bpin_next pin_next 0 v=3
+.param last_step=63
 
+* every column at pin code 3
+bpin0_now pin0_now 0 v=3
+bpin1_now pin1_now 0 v=3
+bpin2_now pin2_now 0 v=3
+bpin3_now pin3_now 0 v=3
+bpin0_next pin0_next 0 v=3
+bpin1_next pin1_next 0 v=3
+bpin2_next pin2_next 0 v=3
+bpin3_next pin3_next 0 v=3
+
+.include static_encoder.inc
 .include static_drive.inc
 
 

@@ -5,7 +5,19 @@ bcode_now code_now 0 v=16*floor(((floor(v(now)/8)-2*floor(floor(v(now)/8)/2)) > 
 bpin_now pin_now 0 v=floor(v(now)/8)
 bcode_next code_next 0 v=16*floor(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))/2)+15*(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))-2*floor(((floor(v(next)/8)-2*floor(floor(v(next)/8)/2)) > 0.5 ? 7-(v(next)-8*floor(v(next)/8)) : (v(next)-8*floor(v(next)/8)))/2))
 bpin_next pin_next 0 v=floor(v(next)/8)
+.param last_step=63
 
+* the same pin code in every column
+bpin0_now pin0_now 0 v=v(pin_now)
+bpin1_now pin1_now 0 v=v(pin_now)
+bpin2_now pin2_now 0 v=v(pin_now)
+bpin3_now pin3_now 0 v=v(pin_now)
+bpin0_next pin0_next 0 v=v(pin_next)
+bpin1_next pin1_next 0 v=v(pin_next)
+bpin2_next pin2_next 0 v=v(pin_next)
+bpin3_next pin3_next 0 v=v(pin_next)
+
+.include static_encoder.inc
 .include static_drive.inc
 
 * node voltages only, without the devices' internal nodes

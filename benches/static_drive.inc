@@ -1,6 +1,6 @@
-* twill-ladder static drive: bias, pre-drivers, core and loads at the codes and pin codes that the
-* bench puts on code_now, pin_now, code_next and pin_next for each sweep step
-.include ../spice/core.sp
+* twill-ladder static drive: bias, pre-drivers, core and loads, with each column's pin code on
+* pin<k>_now and pin<k>_next and each switch state (0 off, 1 on) on on<k><bit> from the bench,
+* for sweep steps 0 to last_step (the cells come from the netlist that signoff supplies)
 
 * supply
 vcc vcc 0 {vdd}
@@ -10,69 +10,40 @@ iref 0 iref 200u
 rref iref 0 1meg
 cref iref 0 1p
 
-* sweep steps, the inputs blend from step n to step n + 1 over the first half
+* sweep steps 0 to last_step, the inputs blend from step n to step n + 1 over the first half
 vstep step 0 0
 rstep step 0 1meg
 bnow now 0 v=floor(v(step)+1e-3)
-bnext next 0 v=min(v(now)+1, 63)
+bnext next 0 v=min(v(now)+1, {last_step})
 bblend blend 0 v=min(1, 2*(v(step)-v(now)))
 
-* current-setting pins through 1 kohm, the same code in every column
-bpin0 pin0 0 v={vdig}*((floor((v(pin_now)+0.5)/1)-2*floor((v(pin_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin_next)+0.5)/1)-2*floor((v(pin_next)+0.5)/2))*v(blend))
-bpin1 pin1 0 v={vdig}*((floor((v(pin_now)+0.5)/2)-2*floor((v(pin_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin_next)+0.5)/2)-2*floor((v(pin_next)+0.5)/4))*v(blend))
-bpin2 pin2 0 v={vdig}*((floor((v(pin_now)+0.5)/4)-2*floor((v(pin_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin_next)+0.5)/4)-2*floor((v(pin_next)+0.5)/8))*v(blend))
-rp00 pin0 p00 1k
-rp01 pin1 p01 1k
-rp02 pin2 p02 1k
-rp10 pin0 p10 1k
-rp11 pin1 p11 1k
-rp12 pin2 p12 1k
-rp20 pin0 p20 1k
-rp21 pin1 p21 1k
-rp22 pin2 p22 1k
-rp30 pin0 p30 1k
-rp31 pin1 p31 1k
-rp32 pin2 p32 1k
+* current-setting pins through 1 kohm, each column its own code
+bpin00 pin00 0 v={vdig}*((floor((v(pin0_now)+0.5)/1)-2*floor((v(pin0_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin0_next)+0.5)/1)-2*floor((v(pin0_next)+0.5)/2))*v(blend))
+bpin01 pin01 0 v={vdig}*((floor((v(pin0_now)+0.5)/2)-2*floor((v(pin0_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin0_next)+0.5)/2)-2*floor((v(pin0_next)+0.5)/4))*v(blend))
+bpin02 pin02 0 v={vdig}*((floor((v(pin0_now)+0.5)/4)-2*floor((v(pin0_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin0_next)+0.5)/4)-2*floor((v(pin0_next)+0.5)/8))*v(blend))
+bpin10 pin10 0 v={vdig}*((floor((v(pin1_now)+0.5)/1)-2*floor((v(pin1_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin1_next)+0.5)/1)-2*floor((v(pin1_next)+0.5)/2))*v(blend))
+bpin11 pin11 0 v={vdig}*((floor((v(pin1_now)+0.5)/2)-2*floor((v(pin1_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin1_next)+0.5)/2)-2*floor((v(pin1_next)+0.5)/4))*v(blend))
+bpin12 pin12 0 v={vdig}*((floor((v(pin1_now)+0.5)/4)-2*floor((v(pin1_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin1_next)+0.5)/4)-2*floor((v(pin1_next)+0.5)/8))*v(blend))
+bpin20 pin20 0 v={vdig}*((floor((v(pin2_now)+0.5)/1)-2*floor((v(pin2_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin2_next)+0.5)/1)-2*floor((v(pin2_next)+0.5)/2))*v(blend))
+bpin21 pin21 0 v={vdig}*((floor((v(pin2_now)+0.5)/2)-2*floor((v(pin2_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin2_next)+0.5)/2)-2*floor((v(pin2_next)+0.5)/4))*v(blend))
+bpin22 pin22 0 v={vdig}*((floor((v(pin2_now)+0.5)/4)-2*floor((v(pin2_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin2_next)+0.5)/4)-2*floor((v(pin2_next)+0.5)/8))*v(blend))
+bpin30 pin30 0 v={vdig}*((floor((v(pin3_now)+0.5)/1)-2*floor((v(pin3_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin3_next)+0.5)/1)-2*floor((v(pin3_next)+0.5)/2))*v(blend))
+bpin31 pin31 0 v={vdig}*((floor((v(pin3_now)+0.5)/2)-2*floor((v(pin3_now)+0.5)/4))*(1-v(blend)) + (floor((v(pin3_next)+0.5)/2)-2*floor((v(pin3_next)+0.5)/4))*v(blend))
+bpin32 pin32 0 v={vdig}*((floor((v(pin3_now)+0.5)/4)-2*floor((v(pin3_now)+0.5)/8))*(1-v(blend)) + (floor((v(pin3_next)+0.5)/4)-2*floor((v(pin3_next)+0.5)/8))*v(blend))
+rp00 pin00 p00 1k
+rp01 pin01 p01 1k
+rp02 pin02 p02 1k
+rp10 pin10 p10 1k
+rp11 pin11 p11 1k
+rp12 pin12 p12 1k
+rp20 pin20 p20 1k
+rp21 pin21 p21 1k
+rp22 pin22 p22 1k
+rp30 pin30 p30 1k
+rp31 pin31 p31 1k
+rp32 pin32 p32 1k
 
 xbias iref p00 p01 p02 p10 p11 p12 p20 p21 p22 p30 p31 p32 vb0 vb1 vb2 vb3 vbn vcc 0 bias
-
-* column encoder
-bsel_now sel_now 0 v=floor((v(code_now)+0.5)/16)
-bd0_now d0_now 0 v=(floor((v(code_now)+0.5)/1)-2*floor((v(code_now)+0.5)/2))
-bd1_now d1_now 0 v=(floor((v(code_now)+0.5)/2)-2*floor((v(code_now)+0.5)/4))
-bd2_now d2_now 0 v=(floor((v(code_now)+0.5)/4)-2*floor((v(code_now)+0.5)/8))
-bd3_now d3_now 0 v=(floor((v(code_now)+0.5)/8)-2*floor((v(code_now)+0.5)/16))
-bt1_now t1_now 0 v=v(sel_now) > 0.5 ? 1 : 0
-bt2_now t2_now 0 v=v(sel_now) > 1.5 ? 1 : 0
-bt3_now t3_now 0 v=v(sel_now) > 2.5 ? 1 : 0
-bsel_next sel_next 0 v=floor((v(code_next)+0.5)/16)
-bd0_next d0_next 0 v=(floor((v(code_next)+0.5)/1)-2*floor((v(code_next)+0.5)/2))
-bd1_next d1_next 0 v=(floor((v(code_next)+0.5)/2)-2*floor((v(code_next)+0.5)/4))
-bd2_next d2_next 0 v=(floor((v(code_next)+0.5)/4)-2*floor((v(code_next)+0.5)/8))
-bd3_next d3_next 0 v=(floor((v(code_next)+0.5)/8)-2*floor((v(code_next)+0.5)/16))
-bt1_next t1_next 0 v=v(sel_next) > 0.5 ? 1 : 0
-bt2_next t2_next 0 v=v(sel_next) > 1.5 ? 1 : 0
-bt3_next t3_next 0 v=v(sel_next) > 2.5 ? 1 : 0
-bon0c on0c 0 v=v(t1_now)*(1-v(blend)) + v(t1_next)*v(blend)
-bon00 on00 0 v=(v(d0_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon01 on01 0 v=(v(d1_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon02 on02 0 v=(v(d2_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon03 on03 0 v=(v(d3_now) > 0.5 ? 1 : v(t1_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? 1 : v(t1_next))*v(blend)
-bon1c on1c 0 v=v(t2_now)*(1-v(blend)) + v(t2_next)*v(blend)
-bon10 on10 0 v=(v(d0_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon11 on11 0 v=(v(d1_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon12 on12 0 v=(v(d2_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon13 on13 0 v=(v(d3_now) > 0.5 ? v(t1_now) : v(t2_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t1_next) : v(t2_next))*v(blend)
-bon2c on2c 0 v=v(t3_now)*(1-v(blend)) + v(t3_next)*v(blend)
-bon20 on20 0 v=(v(d0_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon21 on21 0 v=(v(d1_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon22 on22 0 v=(v(d2_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon23 on23 0 v=(v(d3_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon3c on3c 0 v=0*(1-v(blend)) + 0*v(blend)
-bon30 on30 0 v=(v(d0_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon31 on31 0 v=(v(d1_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon32 on32 0 v=(v(d2_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t3_next) : 0)*v(blend)
-bon33 on33 0 v=(v(d3_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t3_next) : 0)*v(blend)
 
 * pre-driver inputs at the follower pair's L2 levels through 50 ohm
 .param level_high={vdd-0.85} level_low={vdd-1.15}

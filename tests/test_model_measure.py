@@ -204,7 +204,8 @@ def test_decks_get_the_header_and_absolute_includes():
     lines = deck.splitlines()
     assert lines[0].startswith("* twill-ladder model")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert f".include {ROOT / 'benches' / 'model_drive.inc'}" in lines
+    assert f".include {ROOT / 'benches' / 'static_encoder.inc'}" in lines
+    assert f".include {ROOT / 'benches' / 'static_drive.inc'}" in lines
 
 
 def test_whole_steps_keep_the_solved_points():
