@@ -512,7 +512,8 @@ The model bench first read each column's unit current at pin code P with all fou
 the transistors at (7, 0, 0, 0), the model then read 0.147 LSB of INL error at slow_hot, close to the 0.2 LSB
 limit. The columns load each other through the shared master, so column 0 ran 0.8 % above its reading and the
 others 0.3 % below. The bench now reads each column at every pin code with the other three at the reset code 3,
-which brings the error to 0.037 LSB at slow_hot (``signoff sim ... model --samples 0``, 2026-12-20). It also
+which brings the error to 0.037 LSB at slow_hot (``signoff sim ... model --samples 0``, 2026-12-20, schematic
+bias and pre-drivers around the extracted core). It also
 lowers the bias fault's model slope error from 3.55 % to 3.36 % at tt, still above the 3 % row.
 
 CSN latency range in the register's constraints
@@ -520,7 +521,7 @@ CSN latency range in the register's constraints
 
 The first constraints gave the CSN clock a source latency of 2 to 5 ns, for the host's CSN edge after falling
 SCLK. OpenSTA then launched and captured one CSN edge at opposite ends of the range, and the pins' hold failed by
-2.2 ns at the slow corner. CSN is now a clock that rises 2 ns after a falling SCLK edge with twice the SCLK
+2.2 ns at the slow corner (timing of the routed register in OpenROAD). CSN is now a clock that rises 2 ns after a falling SCLK edge with twice the SCLK
 period and no latency range, and both corners have positive slack.
 
 Leaf schematics
