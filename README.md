@@ -23,7 +23,8 @@ All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the out
 ## Results
 
 The figures below come from the CI run of commit 6eb8371 (`.ci/run` on a clean clone, 2026-12-20). Later commits
-change documents, plots and the benches that run outside CI. Every transistor row simulates the leaf cells from
+change documents, plots and the benches that run outside CI, and merge the static benches' drive decks and
+tidy the register bench without changing any figure. Every transistor row simulates the leaf cells from
 their schematics (netlisted by xschem) around the drawn core, whose switch quads and ladders come from the
 capacitance-only extraction of its layout. The model rows compare the real-number model with those transistors
 at the same corner, and the register rows come from Icarus and the stock OpenROAD flow. The limits are the
