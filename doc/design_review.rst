@@ -175,4 +175,4 @@ Findings on the first build and the plan for the drawn core
      - medium
      - The transfer bench prints it (``ripple_lsb``), and its cause is in the design notes. Reducing it is beyond
        the specification.
-     - ``transfer`` (``ripple_lsb``) in the README.
+     - ``transfer`` (``ripple_lsb``) in the README and the datasheet.
