@@ -4,7 +4,7 @@ twill-ladder burst: column 1 b3 toggled at 10 GSa/s, every pin at code 7
 
 .param period=100p launch=1n tstop=3.2n
 * codes are valid at the pins from the rising CKP-CKN crossing to 60 ps after it, as in the transfer bench
-.param clock_phase=0p pin_code=7
+.param clock_phase=0p pin_code=7 tap_code=0
 
 .save v(outp) v(outn) i(vcc)
 * A step of 4.5 ps or more can stall Newton in the clock tree for good, so steps are held to 2.5 ps

@@ -1,11 +1,11 @@
 * macro fixture: supply, pins through their source impedances, reference, loads
-* needs the params launch, clock_phase and pin_code
+* needs the params launch, clock_phase, pin_code and tap_code
 .include ../spice/twill_ladder.sp
 .include ../spice/clock_tree.sp
 .include ../spice/input_flop.sp
 .include ../spice/encoder.sp
 .include ../spice/retime_flop.sp
-.include ../spice/carry_hold.sp
+.include ../spice/tap_flop.sp
 .include ../spice/core.sp
 
 .option warn=1 maxwarns=50
@@ -71,11 +71,19 @@ rp30 pin0 p30 1k
 rp31 pin1 p31 1k
 rp32 pin2 p32 1k
 
+* tap code, bit 0 to bit 2
+vtap0 tapbit0 0 {vdig*(tap_code-2*floor(tap_code/2))}
+vtap1 tapbit1 0 {vdig*(floor(tap_code/2)-2*floor(tap_code/4))}
+vtap2 tapbit2 0 {vdig*floor(tap_code/4)}
+rtap0 tapbit0 tap0 1k
+rtap1 tapbit1 tap1 1k
+rtap2 tapbit2 tap2 1k
+
 * loads: 50 ohm to VCC and 100 fF of pad on each side
 rloadp outp vcc 50
 rloadn outn vcc 50
 cpadp outp 0 100f
 cpadn outn 0 100f
 
-xdut d5p d5n d4p d4n d3p d3n d2p d2n d1p d1n d0p d0n ckp ckn iref p00 p01 p02 p10 p11 p12 p20 p21 p22 p30 p31 p32 outp outn vcc 0 twill_ladder
+xdut d5p d5n d4p d4n d3p d3n d2p d2n d1p d1n d0p d0n ckp ckn iref p00 p01 p02 p10 p11 p12 p20 p21 p22 p30 p31 p32 tap0 tap1 tap2 outp outn vcc 0 twill_ladder
 

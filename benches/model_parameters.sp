@@ -40,11 +40,17 @@ bon20 on20 0 v=(abs(v(weight_now)-6) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight
 bon21 on21 0 v=(abs(v(weight_now)-7) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight_next)-7) < 0.5 ? 1 : 0)*v(blend)
 bon22 on22 0 v=(abs(v(weight_now)-8) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight_next)-8) < 0.5 ? 1 : 0)*v(blend)
 bon23 on23 0 v=(abs(v(column_now)-2) < 0.5 && v(phase_now) > 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(column_next)-2) < 0.5 && v(phase_next) > 0.5 ? 1 : 0)*v(blend)
-bon3c on3c 0 v=0
 bon30 on30 0 v=(abs(v(weight_now)-9) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight_next)-9) < 0.5 ? 1 : 0)*v(blend)
 bon31 on31 0 v=(abs(v(weight_now)-10) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight_next)-10) < 0.5 ? 1 : 0)*v(blend)
 bon32 on32 0 v=(abs(v(weight_now)-11) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(weight_next)-11) < 0.5 ? 1 : 0)*v(blend)
 bon33 on33 0 v=(abs(v(column_now)-3) < 0.5 && v(phase_now) > 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(column_next)-3) < 0.5 && v(phase_next) > 0.5 ? 1 : 0)*v(blend)
+
+* tap off, every tap pair steering its bleed into OUTN
+btapon1 tapon1 0 v=0
+btapon2 tapon2 0 v=0
+btapon3 tapon3 0 v=0
+btap_now tap_now 0 v=0
+btap_next tap_next 0 v=0
 
 * test current out of each output
 btest test 0 v=(abs(v(now)-64) < 0.5 ? 1 : 0)*(1-v(blend)) + (abs(v(next)-64) < 0.5 ? 1 : 0)*v(blend)

@@ -16,6 +16,7 @@ bpin2_next pin2_next 0 v=v(set_next) < 0.5 ? 3 : (v(set_next) < 1.5 ? 0 : 3)
 bpin3_next pin3_next 0 v=v(set_next) < 0.5 ? 3 : (v(set_next) < 1.5 ? 0 : 5)
 
 .include static_encoder.inc
+.include static_tap.inc
 .include static_drive.inc
 
 * node voltages only, without the devices' internal nodes

@@ -16,6 +16,7 @@ bpin2_next pin2_next 0 v=3
 bpin3_next pin3_next 0 v=3
 
 .include static_encoder.inc
+.include static_tap.inc
 .include static_drive.inc
 
 

@@ -18,6 +18,7 @@ bpin2_next pin2_next 0 v=v(pin_next)
 bpin3_next pin3_next 0 v=v(pin_next)
 
 .include static_encoder.inc
+.include static_tap.inc
 .include static_drive.inc
 
 * node voltages only, without the devices' internal nodes

@@ -1,6 +1,7 @@
-* twill-ladder static drive: bias, pre-drivers, core and loads, with each column's pin code on
-* pin<k>_now and pin<k>_next and each switch state (0 off, 1 on) on on<k><bit> from the bench,
-* for sweep steps 0 to last_step (the cells come from the netlist that signoff supplies)
+* twill-ladder static drive: bias, pre-drivers, core, tap and loads, with each column's pin code on
+* pin<k>_now and pin<k>_next, each switch state (0 off, 1 on) on on<k><bit>, the tap code on tap_now and
+* tap_next, and each tap pair's delayed t_k on tapon<k> from the bench, for sweep steps 0 to last_step (the
+* cells come from the netlist that signoff supplies)
 
 * supply
 vcc vcc 0 {vdd}
@@ -77,8 +78,6 @@ bi22p i22p_source 0 v={level_low} + 0.3*v(on22)
 bi22n i22n_source 0 v={level_high} - 0.3*v(on22)
 bi23p i23p_source 0 v={level_low} + 0.3*v(on23)
 bi23n i23n_source 0 v={level_high} - 0.3*v(on23)
-bi3cp i3cp_source 0 v={level_low} + 0.3*v(on3c)
-bi3cn i3cn_source 0 v={level_high} - 0.3*v(on3c)
 bi30p i30p_source 0 v={level_low} + 0.3*v(on30)
 bi30n i30n_source 0 v={level_high} - 0.3*v(on30)
 bi31p i31p_source 0 v={level_low} + 0.3*v(on31)
@@ -117,8 +116,6 @@ ri22p i22p_source i22p 50
 ri22n i22n_source i22n 50
 ri23p i23p_source i23p 50
 ri23n i23n_source i23n 50
-ri3cp i3cp_source i3cp 50
-ri3cn i3cn_source i3cn 50
 ri30p i30p_source i30p 50
 ri30n i30n_source i30n 50
 ri31p i31p_source i31p 50
@@ -143,11 +140,39 @@ xdrive20 i20p i20n s20p s20n vbn vcc 0 predriver
 xdrive21 i21p i21n s21p s21n vbn vcc 0 predriver
 xdrive22 i22p i22n s22p s22n vbn vcc 0 predriver
 xdrive23 i23p i23n s23p s23n vbn vcc 0 predriver
-xdrive3c i3cp i3cn s3cp s3cn vbn vcc 0 predriver
+xhold s3cp s3cn vbn vcc 0 carry_hold
 xdrive30 i30p i30n s30p s30n vbn vcc 0 predriver
 xdrive31 i31p i31n s31p s31n vbn vcc 0 predriver
 xdrive32 i32p i32n s32p s32n vbn vcc 0 predriver
 xdrive33 i33p i33n s33p s33n vbn vcc 0 predriver
+
+* tap: pins, reference, pre-drivers, tails and quad
+btap0 tapbit0 0 v={vdig}*((floor((v(tap_now)+0.5)/1)-2*floor((v(tap_now)+0.5)/2))*(1-v(blend)) + (floor((v(tap_next)+0.5)/1)-2*floor((v(tap_next)+0.5)/2))*v(blend))
+btap1 tapbit1 0 v={vdig}*((floor((v(tap_now)+0.5)/2)-2*floor((v(tap_now)+0.5)/4))*(1-v(blend)) + (floor((v(tap_next)+0.5)/2)-2*floor((v(tap_next)+0.5)/4))*v(blend))
+btap2 tapbit2 0 v={vdig}*((floor((v(tap_now)+0.5)/4)-2*floor((v(tap_now)+0.5)/8))*(1-v(blend)) + (floor((v(tap_next)+0.5)/4)-2*floor((v(tap_next)+0.5)/8))*v(blend))
+rtap0 tapbit0 tap0 1k
+rtap1 tapbit1 tap1 1k
+rtap2 tapbit2 tap2 1k
+xtapref iref vbt vcc 0 tap_reference
+bti1p ti1p_source 0 v={level_low} + 0.3*v(tapon1)
+bti1n ti1n_source 0 v={level_high} - 0.3*v(tapon1)
+bti2p ti2p_source 0 v={level_low} + 0.3*v(tapon2)
+bti2n ti2n_source 0 v={level_high} - 0.3*v(tapon2)
+bti3p ti3p_source 0 v={level_low} + 0.3*v(tapon3)
+bti3n ti3n_source 0 v={level_high} - 0.3*v(tapon3)
+rti1p ti1p_source ti1p 50
+rti1n ti1n_source ti1n 50
+rti2p ti2p_source ti2p 50
+rti2n ti2n_source ti2n 50
+rti3p ti3p_source ti3p 50
+rti3n ti3n_source ti3n 50
+xtapdrive1 ti1p ti1n ts1p ts1n vbn vcc 0 tap_predriver
+xtapdrive2 ti2p ti2n ts2p ts2n vbn vcc 0 tap_predriver
+xtapdrive3 ti3p ti3n ts3p ts3n vbn vcc 0 tap_predriver
+xtail1 te1 vbt tap0 tap1 tap2 0 tap_tail
+xtail2 te2 vbt tap0 tap1 tap2 0 tap_tail
+xtail3 te3 vbt tap0 tap1 tap2 0 tap_tail
+xtap ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 outp outn 0 tap_quad
 
 xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n vb0 vb1 vb2 vb3 outp outn vcc 0 core
 

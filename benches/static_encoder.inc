@@ -33,7 +33,6 @@ bon20 on20 0 v=(v(d0_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d0_ne
 bon21 on21 0 v=(v(d1_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
 bon22 on22 0 v=(v(d2_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
 bon23 on23 0 v=(v(d3_now) > 0.5 ? v(t2_now) : v(t3_now))*(1-v(blend)) + (v(d3_next) > 0.5 ? v(t2_next) : v(t3_next))*v(blend)
-bon3c on3c 0 v=0*(1-v(blend)) + 0*v(blend)
 bon30 on30 0 v=(v(d0_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d0_next) > 0.5 ? v(t3_next) : 0)*v(blend)
 bon31 on31 0 v=(v(d1_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d1_next) > 0.5 ? v(t3_next) : 0)*v(blend)
 bon32 on32 0 v=(v(d2_now) > 0.5 ? v(t3_now) : 0)*(1-v(blend)) + (v(d2_next) > 0.5 ? v(t3_next) : 0)*v(blend)

@@ -5,7 +5,7 @@ twill-ladder transfer: the whole macro at 10 GSa/s
 .param period=100p launch=1n tstop=14.7n
 * each code is valid at the pins from the rising CKP-CKN crossing to 60 ps after it, its complement
 * fills the rest of the period, so setup (0 ps) and hold (60 ps) are both at their limits
-.param clock_phase=0p pin_code=3
+.param clock_phase=0p pin_code=3 tap_code=0
 
 .save v(outp) v(outn) i(vcc)
 * A step of 4.5 ps or more can stall Newton in the clock tree for good, so steps are held to 2.5 ps
