@@ -38,12 +38,15 @@ picture: doc/core_layout.png
 doc/core_layout.png: layout/picture.py build/core.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd input=build/core.gds -rd output=$@
 
-stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc benches/burst_stimulus.inc
+stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc benches/burst_stimulus.inc benches/tap_stimulus.inc
 
 benches/transfer_stimulus.inc: benches/transfer.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
 
 benches/burst_stimulus.inc: benches/burst.codes scripts/stimulus.py
+	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
+
+benches/tap_stimulus.inc: benches/tap.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
 
 benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
@@ -77,7 +80,7 @@ sfdr-sweep: $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)
 $(SWEEP)/bin%/spectrum.codes: scripts/patterns.py
 	@mkdir -p $(@D)
 	python3 scripts/patterns.py --out $(@D) --bin $* >/dev/null
-	rm $(@D)/transfer.codes
+	rm $(@D)/transfer.codes $(@D)/tap.codes
 
 $(SWEEP)/bin%/spectrum_stimulus.inc: $(SWEEP)/bin%/spectrum.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --samples 150

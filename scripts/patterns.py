@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the code sequences of the transfer and spectrum benches."""
+"""Write the code sequences of the transfer, spectrum and tap benches."""
 import argparse
 import math
 from pathlib import Path
@@ -30,6 +30,18 @@ def transfer_codes():
     return codes + [31] * 4
 
 
+def tap_codes():
+    # reference step
+    codes = [0, 0, FULL, FULL]
+
+    # Every ordered symbol pair follows the step, each symbol also as a run of three, because the
+    # levels are calibrated from the repeated samples and the third one has settled from the step.
+    codes += [0, 0, 0, 21, 0, 42, 0, 63, 21, 21, 21, 42, 21, 63, 42, 42, 42, 63, 63, 63]
+
+    # padding for the output latency, a PAM-4 code because every judged sample must be one
+    return codes + [21] * 3
+
+
 def spectrum_codes(tone=29):
     return [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * tone * n / 128) + 0.5) for n in range(128)]
 
@@ -46,11 +58,13 @@ def main():
     if not (1 <= args.bin <= 63 and args.bin % 2):
         parser.error(f"--bin {args.bin} is not odd and 1 to 63, so the 128 samples would not cover every code phase")
 
-    transfer, spectrum = transfer_codes(), spectrum_codes(args.bin)
+    transfer, spectrum, tap = transfer_codes(), spectrum_codes(args.bin), tap_codes()
     write(args.out / "transfer.codes", transfer)
     write(args.out / "spectrum.codes", spectrum)
+    write(args.out / "tap.codes", tap)
     print(f"transfer_samples = {len(transfer)}")
     print(f"spectrum_samples = {len(spectrum)}")
+    print(f"tap_samples = {len(tap)}")
 
 
 if __name__ == "__main__":

@@ -9,20 +9,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import code_errors  # noqa: E402
 import patterns  # noqa: E402
 import sfdr  # noqa: E402
 import waves  # noqa: E402
 
 TRANSFER = list(waves.read_codes(ROOT / "benches" / "transfer.codes"))
 SPECTRUM = list(waves.read_codes(ROOT / "benches" / "spectrum.codes"))
+TAP = list(waves.read_codes(ROOT / "benches" / "tap.codes"))
+PAM4 = (0, 21, 42, 63)
 
 
 def test_checked_in_files_are_current(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "patterns.py"), "--out", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == [f"transfer_samples = {len(TRANSFER)}", "spectrum_samples = 128"]
-    for name in ("transfer.codes", "spectrum.codes"):
+    assert result.stdout.splitlines() == [f"transfer_samples = {len(TRANSFER)}", "spectrum_samples = 128",
+                                          f"tap_samples = {len(TAP)}"]
+    for name in ("transfer.codes", "spectrum.codes", "tap.codes"):
         text = (tmp_path / name).read_text()
         assert text.startswith("# written by scripts/patterns.py\n")
         assert text == (ROOT / "benches" / name).read_text()
@@ -55,6 +59,25 @@ def test_transfer_holds_every_pam4_transition():
         assert contains(TRANSFER, [a, a, b, b]), (a, b)
 
 
+def test_tap_burst_holds_only_pam4_codes():
+    assert set(TAP) == set(PAM4)
+    assert 26 <= len(TAP) <= 30
+
+
+def test_tap_burst_holds_every_ordered_symbol_pair_after_the_reference_step():
+    first = code_errors.reference_step(np.array(TAP))
+    assert TAP[:first + 1] == [0, 0, 63]
+    pairs = set(zip(TAP[first - 1:], TAP[first:]))
+    assert pairs == set(itertools.product(PAM4, repeat=2))
+
+
+def test_tap_burst_repeats_every_symbol_and_closes_on_padding():
+    for code in PAM4:
+        assert contains(TAP[:-3], [code] * 3), code
+    # the closing run pads for the latency of about 1.5 cycles
+    assert TAP[-3:] == [21] * 3 and TAP[-4] != 21
+
+
 def test_spectrum_is_the_sine_in_bin_29():
     expected = [math.floor(31.5 + 31.5 * math.sin(2 * math.pi * 29 * n / 128) + 0.5) for n in range(128)]
     assert SPECTRUM == expected
@@ -65,6 +88,7 @@ def test_spectrum_is_the_sine_in_bin_29():
 def test_generators_match_the_files():
     assert patterns.transfer_codes() == TRANSFER
     assert patterns.spectrum_codes() == SPECTRUM
+    assert patterns.tap_codes() == TAP
 
 
 def test_other_bins_on_request(tmp_path):

@@ -69,7 +69,7 @@ def test_a_bad_codes_file_fails(tmp_path, text):
     assert done.returncode != 0
 
 
-@pytest.mark.parametrize("name", ["transfer", "spectrum", "burst"])
+@pytest.mark.parametrize("name", ["transfer", "spectrum", "burst", "tap"])
 def test_committed_stimulus_is_current(name, tmp_path):
     makefile = (ROOT / "Makefile").read_text()
     rule = re.search(rf"(?m)^benches/{name}_stimulus.inc:.*\n\tpython3 scripts/stimulus.py \$< \$@(.*)$", makefile)
