@@ -87,15 +87,21 @@ def measure(time, vdiff, codes, launch, period):
     return {"code_errors": int(np.count_nonzero(decoded != judged)), "latency_cycles": latency}
 
 
-def read_run(argv, description):
-    """Time, vdiff, codes, launch and period of a whole-circuit run, from the command line."""
+def run_parser(description):
     parser = waves.Parser(description=description)
     parser.add_argument("--wave", required=True)
     parser.add_argument("--codes", required=True)
     parser.add_argument("--launch", type=float, required=True, help="time of code 0 at the D pins, s")
     parser.add_argument("--period", type=float, required=True, help="sample period, s")
-    args = parser.parse_args(argv)
+    return parser
 
+
+def read_run(argv, description):
+    """Time, vdiff, codes, launch and period of a whole-circuit run, from the command line."""
+    return load_run(run_parser(description).parse_args(argv))
+
+
+def load_run(args):
     waves.positive("--period", args.period)
     if not np.isfinite(args.launch) or args.launch < 0:
         raise InputError(f"--launch must be a time of 0 or more, not {args.launch}")
