@@ -11,11 +11,15 @@ from waves import InputError
 SYMBOL = 21
 SYMBOLS = range(4)
 TAPS = range(8)
+PINS = range(8)
 
 
-def ideal_lsb(main, previous, tap):
-    """Level in LSB_se, less the offset, of a main code that follows the code previous."""
-    return 2 * main - 64 + tap * (3 - 2 * previous / SYMBOL) / 2
+def ideal_lsb(main, previous, tap, pin=3):
+    """Level in LSB_se, less the offset, of a main code that follows the code previous.
+
+    The tap unit is I_nom TAP/16 at every pin code, while LSB_se follows the columns' unit current
+    I_nom (5 + pin)/8, so the tap term weighs 8/(5 + pin) of its weight at pin code 3."""
+    return 2 * main - 64 + 8 / (5 + pin) * tap * (3 - 2 * previous / SYMBOL) / 2
 
 
 def judged(levels, codes):
@@ -36,13 +40,15 @@ def judged(levels, codes):
     return levels.numbers[keep], levels.means[keep]
 
 
-def measure(time, vdiff, codes, launch, period, tap):
+def measure(time, vdiff, codes, launch, period, tap, pin=3):
     if tap not in TAPS:
         raise InputError(f"--tap must be a TAP code 0 to 7, not {tap}")
+    if pin not in PINS:
+        raise InputError(f"--pin must be a pin code 0 to 7, not {pin}")
     levels = code_errors.sample_levels(time, vdiff, codes, launch, period)
     numbers, means = judged(levels, codes)
     main, previous = codes[numbers], codes[numbers - 1]
-    ideal = ideal_lsb(main, previous, tap)
+    ideal = ideal_lsb(main, previous, tap, pin)
 
     # scale and offset from the repeated-symbol samples
     repeated = main == previous
@@ -62,8 +68,9 @@ def measure(time, vdiff, codes, launch, period, tap):
 def main(argv=None):
     parser = code_errors.run_parser(__doc__)
     parser.add_argument("--tap", type=int, required=True, help="TAP code of the run, 0 to 7")
+    parser.add_argument("--pin", type=int, required=True, help="pin code of every column in the run, 0 to 7")
     args = parser.parse_args(argv)
-    return measure(*code_errors.load_run(args), args.tap)
+    return measure(*code_errors.load_run(args), args.tap, args.pin)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ CODES = waves.read_codes(ROOT / "benches" / "tap.codes")
 
 
 def levels(codes, tap_code, shift=1, sign=1, scale=1.0):
-    """Output levels in LSB_se with the tap scale * sign * tap_code driven by the symbol shift samples back."""
+    """Output levels in LSB_se with the tap scale * sign * tap_code driven by the symbol shift samples back, pin code 3."""
     codes = np.asarray(codes)
     driving = np.concatenate((codes[:shift], codes[:len(codes) - shift])) if shift else codes
     symbol = np.where(driving % 21 == 0, driving / 21, 1.5)
@@ -42,8 +42,8 @@ def burst(level, latency=1.44, tau=5e-12, lsb=LSB_SE, offset=0.0, extra=3, seed=
     return time, vdiff
 
 
-def measure(time, vdiff, tap_code=7, codes=CODES):
-    return tap.measure(time, vdiff, codes, LAUNCH, PERIOD, tap_code)
+def measure(time, vdiff, tap_code=7, codes=CODES, pin=3):
+    return tap.measure(time, vdiff, codes, LAUNCH, PERIOD, tap_code, pin)
 
 
 def changed_samples(codes=CODES):
@@ -157,6 +157,19 @@ def test_the_padding_may_run_past_the_wave():
     assert measure(time[keep], vdiff[keep])["tap_errors"] == 0
 
 
+def test_the_tap_weighs_less_at_a_higher_pin_code():
+    # every pin at 7: the tap unit stays I_nom TAP/16 while LSB_se grows by 12/8
+    at_seven = levels(CODES, 7, scale=8 / 12)
+    assert measure(*burst(at_seven), 7, pin=7)["tap_errors"] == 0
+    assert measure(*burst(at_seven), 7, pin=3)["tap_errors"] == changed_samples()
+    assert measure(*burst(levels(CODES, 7)), 7, pin=7)["tap_errors"] == changed_samples()
+
+
+def test_a_pin_code_out_of_range_fails():
+    with pytest.raises(waves.InputError, match="--pin"):
+        measure(*burst(levels(CODES, 7)), 7, pin=8)
+
+
 def test_a_tap_code_out_of_range_fails():
     with pytest.raises(waves.InputError, match="--tap"):
         measure(*burst(levels(CODES, 7)), 8)
@@ -167,7 +180,7 @@ def write_case(folder, time, vdiff, codes_text=None):
     wave.write_text(" time vdiff\n" + "".join(f" {t:.8e} {v:.8e}\n" for t, v in zip(time, vdiff)))
     codes = folder / "tap.codes"
     codes.write_text((ROOT / "benches" / "tap.codes").read_text() if codes_text is None else codes_text)
-    return ["--wave", str(wave), "--codes", str(codes), "--tap", "7", "--launch", "1e-9", "--period", "100e-12"]
+    return ["--wave", str(wave), "--codes", str(codes), "--tap", "7", "--pin", "3", "--launch", "1e-9", "--period", "100e-12"]
 
 
 def run_script(args):
@@ -205,10 +218,11 @@ def test_a_garbled_wave_fails(tmp_path):
 
 
 @pytest.mark.parametrize("args", [
-    ["--wave", "missing.txt", "--codes", "benches/tap.codes", "--tap", "7", "--launch", "1e-9", "--period", "1e-10"],
+    ["--wave", "missing.txt", "--codes", "benches/tap.codes", "--tap", "7", "--pin", "7", "--launch", "1e-9", "--period", "1e-10"],
     ["--wave", "missing.txt", "--codes", "missing.codes", "--tap", "7", "--launch", "1e-9", "--period", "1e-10"],
     ["--wave", "missing.txt", "--codes", "benches/tap.codes", "--tap", "seven", "--launch", "1e-9", "--period", "1e-10"],
     ["--wave", "missing.txt", "--codes", "benches/tap.codes", "--launch", "1e-9", "--period", "1e-10"],
+    ["--wave", "missing.txt", "--codes", "benches/tap.codes", "--tap", "7", "--launch", "1e-9", "--period", "1e-10"],
 ])
 def test_missing_files_and_bad_arguments_fail(args):
     result = run_script(args)
