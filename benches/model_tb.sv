@@ -1,4 +1,4 @@
-// Static transfer of the real-number model: every code at each pin set of +pin_sets, written to +table
+// Static transfer of the real-number model at TAP = 0: every code at each pin set of +pin_sets, written to +table
 `timescale 1ps / 1fs
 
 module model_tb;
@@ -8,6 +8,7 @@ module model_tb;
     logic       clk = 0;
     logic [5:0] d = 0;
     logic [2:0] p0, p1, p2, p3;
+    logic [2:0] tap = 0;
     real        outp, outn;
 
     twill_ladder dut (.*);
@@ -37,11 +38,11 @@ module model_tb;
             {p0, p1, p2, p3} = {3'(sets[first] - "0"), 3'(sets[first + 1] - "0"),
                                 3'(sets[first + 2] - "0"), 3'(sets[first + 3] - "0")};
 
-            // d is captured at one rising edge and reaches the outputs at the next
+            // d is captured at one rising edge and reaches the outputs at the next. A third edge puts its
+            // own symbol in the tap flops, so the level is the static one, bleed included.
             for (int code = 0; code < 64; code++) begin
                 @(negedge clk) d = code;
-                @(posedge clk);
-                @(posedge clk);
+                repeat (3) @(posedge clk);
                 #(PERIOD / 4);
                 $fdisplay(table_file, "%0d %0d %0d %0d %0d %.9e", p0, p1, p2, p3, code, outp - outn);
             end

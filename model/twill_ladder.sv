@@ -4,12 +4,16 @@
 // captured again by the retiming flops, so it reaches the outputs one clock after its capture. Each
 // switch steers its column's unit current into the OUTN ladder when on and into the OUTP ladder when
 // off, and each side's output is VCC minus the weighted ladder currents times the output resistance
-// in parallel with the 50 ohm load. The pins p0..p3 act at once.
+// in parallel with the 50 ohm load. The tap flops hold the carries of columns 0..2 (the symbol's
+// thermometer t1..t3) one clock longer, and each of the three tap pairs steers its current into n3 of
+// the OUTP ladder when its delayed t_k is 1, the opposite sense to a main switch. The pins p0..p3 and
+// tap act at once.
 //
 // Parameters come from the file named by +twill_params=FILE, one 'name value' line each, every
 // name below exactly once ('#' starts a comment). Without the plusarg the nominal values are used.
 //
 //   current_c<k>_p<P>   unit current of column k (0..3) at pin code P (0..7), A
+//   current_tap_t<T>    current of one tap pair at TAP code T (0..7), bleed included, A
 //   weight_n<j>         weight of ladder node j (0..3) at the output, in units of 1/8 of node n3
 //   r_out               ladder output resistance at n3 without the load, ohm
 //   r_load              load on each output to VCC, ohm
@@ -20,19 +24,25 @@ module twill_ladder (
     input  logic       clk,
     input  logic [5:0] d,
     input  logic [2:0] p0, p1, p2, p3,
+    input  logic [2:0] tap,
     output real        outp, outn
 );
 
     localparam int COLUMNS = 4;
     localparam int PIN_CODES = 8;
     localparam int NODES = 4;
-    localparam int PARAMETERS = COLUMNS * PIN_CODES + NODES + 3;
+    localparam int TAP_CODES = 8;
+    localparam int TAP_PAIRS = 3;
+    localparam int CURRENTS = COLUMNS * PIN_CODES;
+    localparam int PARAMETERS = CURRENTS + TAP_CODES + NODES + 3;
 
     // nominal values
     localparam real NOMINAL_CURRENT = 2.3e-3;
+    localparam real NOMINAL_BLEED = 20e-6;
     localparam real NOMINAL_R = 25.0;
 
     real unit_current [COLUMNS][PIN_CODES];
+    real tap_current [TAP_CODES];
     real weight [NODES];
     real r_out, r_load, vcc;
     bit  ready = 0;
@@ -44,6 +54,8 @@ module twill_ladder (
         for (int k = 0; k < COLUMNS; k++)
             for (int pin = 0; pin < PIN_CODES; pin++)
                 unit_current[k][pin] = NOMINAL_CURRENT * (5 + pin) / 8.0;
+        for (int code = 0; code < TAP_CODES; code++)
+            tap_current[code] = NOMINAL_CURRENT * code / 16.0 + NOMINAL_BLEED;
         for (int j = 0; j < NODES; j++)
             weight[j] = 1 << j;
         r_out = 2 * NOMINAL_R;
@@ -97,11 +109,14 @@ module twill_ladder (
                 $fatal(1, "twill_ladder: %s lacks %s", file_name, parameter_name(index));
     endtask
 
-    // parameter index: the currents column by column, then the weights, r_out, r_load and vcc
+    // parameter index: the currents column by column, the tap currents, the weights, r_out, r_load and vcc
     function automatic string parameter_name(input int index);
-        if (index < COLUMNS * PIN_CODES)
+        if (index < CURRENTS)
             return $sformatf("current_c%0d_p%0d", index / PIN_CODES, index % PIN_CODES);
-        index -= COLUMNS * PIN_CODES;
+        index -= CURRENTS;
+        if (index < TAP_CODES)
+            return $sformatf("current_tap_t%0d", index);
+        index -= TAP_CODES;
         if (index < NODES)
             return $sformatf("weight_n%0d", index);
         case (index - NODES)
@@ -123,10 +138,12 @@ module twill_ladder (
         for (index = 0; index < PARAMETERS; index++)
             if (name == parameter_name(index))
                 break;
-        if (index < COLUMNS * PIN_CODES)
+        if (index < CURRENTS)
             unit_current[index / PIN_CODES][index % PIN_CODES] = value;
-        else if (index < COLUMNS * PIN_CODES + NODES)
-            weight[index - COLUMNS * PIN_CODES] = value;
+        else if (index < CURRENTS + TAP_CODES)
+            tap_current[index - CURRENTS] = value;
+        else if (index < CURRENTS + TAP_CODES + NODES)
+            weight[index - CURRENTS - TAP_CODES] = value;
         else if (name == "r_out")
             r_out = value;
         else if (name == "r_load")
@@ -160,12 +177,14 @@ module twill_ladder (
         assign carry[k] = (k == COLUMNS - 1) ? 1'b0 : t[k + 1];
     end
 
-    // retiming flops
+    // retiming flops, and the tap flops behind the carries of columns 0..2
     logic [4*COLUMNS-1:0] bit_on;
     logic [COLUMNS-1:0] carry_on;
+    logic [TAP_PAIRS-1:0] tap_on;
     always_ff @(posedge clk) begin
         bit_on <= bits;
         carry_on <= carry;
+        tap_on <= carry_on[TAP_PAIRS-1:0];
     end
 
     // switches into the ladder nodes: carry and b0 at n0, b1 at n1, b2 at n2, b3 at n3
@@ -177,10 +196,13 @@ module twill_ladder (
     real current, load, sum_p, sum_n;
     logic known;
 
-    // Both outputs read 0 V until the retiming flops and the pins hold known values, because a real
-    // cannot carry X and any level in the output range would pass as a code.
-    always @(ready, pin, bit_on, carry_on) begin
-        known = ready && !$isunknown({pin, bit_on, carry_on});
+    // Both outputs read 0 V until the retiming flops, the tap flops and the pins hold known values,
+    // because a real cannot carry X and any level in the output range would pass as a code. The tap
+    // flops are known one clock after the retiming flops. The XOR reduction is x when any bit is x or
+    // z. We avoid $isunknown here, because Icarus 13 returned 1 for this 38-bit concatenation with
+    // every bit known.
+    always @(ready, pin, tap, bit_on, carry_on, tap_on) begin
+        known = ready && (^{pin, tap, bit_on, carry_on, tap_on}) !== 1'bx;
 
         for (int j = 0; j < NODES; j++) begin
             node_p[j] = 0.0;
@@ -193,6 +215,11 @@ module twill_ladder (
                 for (int b = 0; b < 4; b++)
                     steer(bit_on[4*k + b], current, b);
             end
+
+        // crossed tap pairs at n3: a delayed t_k of 1 steers into OUTP
+        if (known)
+            for (int k = 0; k < TAP_PAIRS; k++)
+                steer(!tap_on[k], tap_current[tap], NODES - 1);
 
         // a unit at n3 sees r_out || r_load, and one at n_j weight_n<j>/8 of that
         load = r_out * r_load / (r_out + r_load);

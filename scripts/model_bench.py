@@ -16,6 +16,7 @@ BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "twill_ladder.sv"
 PIN_SETS = [(3, 3, 3, 3), (7, 0, 0, 0), (0, 7, 3, 5)]
 UNIFORM_SETS = [(pin,) * 4 for pin in range(model_measure.PIN_CODES)]
+NOMINAL_TAP_NOTE = "current_tap_t0..7 are nominal values, not from a simulation"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to|cannot open", re.I)
 
@@ -80,6 +81,15 @@ def whole_steps(path):
     return names, data[whole == 1]
 
 
+def write_parameters(path, parameters):
+    """The model's parameter file from the block runs' parameters.
+
+    The tap tails have no block run yet, so the tap currents are nominal, and the file says so."""
+    every = dict(parameters)
+    every.update(model_measure.nominal_tap_currents(nominal_tap=True))
+    Path(path).write_text(f"# {NOMINAL_TAP_NOTE}\n" + model_measure.format_parameters(every))
+
+
 def model_levels(folder, parameters, pin_sets):
     program = folder / "model_tb.vvp"
     table = folder / "model_levels.txt"
@@ -115,7 +125,7 @@ def main(argv=None):
                                       for name in ("step", "switch", "drawn", "high", "low"))
     parameters = model_measure.extract_parameters(step, pins, switch, drawn, high, low, vcc)
     parameter_file = folder / "twill_params.txt"
-    parameter_file.write_text(model_measure.format_parameters(parameters))
+    write_parameters(parameter_file, parameters)
 
     # transistors
     path = folder / "model_transfer.txt"

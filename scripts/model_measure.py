@@ -17,6 +17,11 @@ WEIGHT_FIRST = TEST_STEP + 1
 TEST_CURRENT = 1e-3
 LOAD = 50.0
 
+# tap pairs: I_nom TAP/16 and a fixed bleed at every TAP code
+TAP_CODES = 8
+NOMINAL_CURRENT = 2.3e-3
+NOMINAL_BLEED = 20e-6
+
 
 def programmed_units(pins):
     """Ideal level of every code in units, column k's unit being (5 + P_k)/8 of a nominal one.
@@ -138,6 +143,17 @@ def extract_parameters(steps, pins, switches, tests, outp, outn, vcc):
     if bad:
         raise InputError(f"parameters not positive: {', '.join(bad)}")
     return parameters
+
+
+def nominal_tap_currents(*, nominal_tap=False):
+    """current_tap_t<T> of the model at their nominal values, I_nom T/16 plus the bleed.
+
+    These are not measured. The caller must say nominal_tap=True to take them, so that no parameter file
+    passes nominal tap currents off as block runs."""
+    if not nominal_tap:
+        raise InputError("the tap currents current_tap_t0..7 are nominal values, not from a simulation; "
+                         "pass nominal_tap=True to use them")
+    return {f"current_tap_t{code}": NOMINAL_CURRENT * code / 16 + NOMINAL_BLEED for code in range(TAP_CODES)}
 
 
 def format_parameters(parameters):

@@ -192,6 +192,21 @@ def test_a_rising_output_under_test_current_fails():
         model_measure.extract_parameters(*columns, 2.5)
 
 
+# tap currents, nominal until the tap tails have block runs
+
+def test_nominal_tap_currents_need_the_flag():
+    with pytest.raises(InputError, match="nominal values, not from a simulation"):
+        model_measure.nominal_tap_currents()
+
+
+def test_nominal_tap_currents():
+    currents = model_measure.nominal_tap_currents(nominal_tap=True)
+    assert sorted(currents) == [f"current_tap_t{code}" for code in range(8)]
+    assert currents["current_tap_t0"] == pytest.approx(20e-6)
+    assert currents["current_tap_t7"] == pytest.approx(2.3e-3 * 7 / 16 + 20e-6)
+    assert currents["current_tap_t4"] - currents["current_tap_t0"] == pytest.approx(2.3e-3 / 4)
+
+
 def test_parameter_file_lines():
     text = model_measure.format_parameters({"r_out": 49.9, "vcc": 2.5})
     assert text.splitlines() == ["r_out 4.990000000e+01", "vcc 2.500000000e+00"]

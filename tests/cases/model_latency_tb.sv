@@ -1,4 +1,4 @@
-// Latency, pins and unknown start of the model: prints 'label outp outn' lines
+// Latency, pins, tap and unknown start of the model: prints 'label outp outn' lines
 `timescale 1ps / 1fs
 
 module model_latency_tb;
@@ -6,6 +6,7 @@ module model_latency_tb;
     logic       clk = 0;
     logic [5:0] d = 0;
     logic [2:0] p0 = 3, p1 = 3, p2 = 3, p3 = 3;
+    logic [2:0] tap = 0;
     real        outp, outn;
 
     twill_ladder dut (.*);
@@ -31,6 +32,11 @@ module model_latency_tb;
         edge_and_show("next");
         p0 = 7;
         #1 show("pin");
+        tap = 7;
+        #1 show("tap");
+        tap = 'x;
+        #1 show("unknown_tap");
+        tap = 0;
         p1 = 'x;
         #1 show("unknown_pin");
         $finish;
