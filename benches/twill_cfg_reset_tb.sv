@@ -6,19 +6,21 @@ module twill_cfg_reset_tb;
     logic rstn = 1'b1;
     logic sclk = 1'b0;
 
-    // one register idle, one with its frame open and SDI unknown
-    logic [12:0] idle_outputs, open_outputs;
+    localparam int OUTPUTS = 16;
 
-    twill_cfg idle (.sclk, .sdi(1'b0), .csn(1'b1), .rstn, .sdo(idle_outputs[12]),
+    // one register idle, one with its frame open and SDI unknown; bit 15 is SDO, 14:12 TAP, 11:0 P3..P0
+    logic [OUTPUTS-1:0] idle_outputs, open_outputs;
+
+    twill_cfg idle (.sclk, .sdi(1'b0), .csn(1'b1), .rstn, .sdo(idle_outputs[15]), .tap(idle_outputs[14:12]),
                     .p0(idle_outputs[2:0]), .p1(idle_outputs[5:3]), .p2(idle_outputs[8:6]), .p3(idle_outputs[11:9]));
-    twill_cfg open (.sclk, .sdi(1'bx), .csn(1'b0), .rstn, .sdo(open_outputs[12]),
+    twill_cfg open (.sclk, .sdi(1'bx), .csn(1'b0), .rstn, .sdo(open_outputs[15]), .tap(open_outputs[14:12]),
                     .p0(open_outputs[2:0]), .p1(open_outputs[5:3]), .p2(open_outputs[8:6]), .p3(open_outputs[11:9]));
 
     int unknown = 0;
     int checked = 0;
 
-    task automatic count_unknown(input logic [12:0] outputs, input string what);
-        for (int i = 0; i < 13; i++) begin
+    task automatic count_unknown(input logic [OUTPUTS-1:0] outputs, input string what);
+        for (int i = 0; i < OUTPUTS; i++) begin
             checked++;
             if ($isunknown(outputs[i])) begin
                 unknown++;

@@ -21,9 +21,12 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(TWILL_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(TWILL_FLOW)/fastroute.tcl
 
-# clock tree: the Liberty fanout limit of 8 holds on clock nets too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree: the Liberty fanout limit of 8 holds on clock nets too. CSN also reaches the SCLK registers'
+# enables as data, and CTS follows it through those gates as if they gated a clock. With the 15-bit word it
+# then balanced them against the load flops with 102 delay buffers in the data path (-9.6 ns of setup slack),
+# so we skip that balancing. CTS_ARGS replaces the stock arguments whole.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+    -sink_clustering_size 8 -no_insertion_delay
 
 # timing repair after the tree runs in post_cts.tcl, with the SDC read again and clocks propagated
 export SKIP_CTS_REPAIR_TIMING = 1

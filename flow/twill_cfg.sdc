@@ -34,6 +34,6 @@ set_input_delay -clock sclk -max 5.0 [get_ports rstn]
 set_output_delay -clock sclk -min -1.0 [get_ports sdo]
 set_output_delay -clock sclk -max 5.0 [get_ports sdo]
 
-# the current pins must settle within 5 ns of CSN rising
-set_output_delay -clock csn -min 0.0 [get_ports {p0[*] p1[*] p2[*] p3[*]}]
-set_output_delay -clock csn -max [expr {2 * $sclk_period - 5.0}] [get_ports {p0[*] p1[*] p2[*] p3[*]}]
+# the current pins and the tap code must settle within 5 ns of CSN rising
+set_output_delay -clock csn -min 0.0 [get_ports {p0[*] p1[*] p2[*] p3[*] tap[*]}]
+set_output_delay -clock csn -max [expr {2 * $sclk_period - 5.0}] [get_ports {p0[*] p1[*] p2[*] p3[*] tap[*]}]
