@@ -78,24 +78,28 @@ parameters taken from block runs at the same corner (model bench at tt, CI run o
 Configuration register
 ----------------------
 
-twill_cfg is a 12-bit SPI register (mode 0) built from the PDK's 1.2 V standard cells. The host shifts the
-word {P3, P2, P1, P0} in on rising SCLK while CSN is low, P3[2] first and P0[0] last, and CSN rising copies
-it to the pins. A frame of fewer than 12 bits leaves the pins unchanged, and a longer one loads its last
-12 bits, so several registers can be chained through SDO. SDO shows the top bit of the shift register,
+twill_cfg is a 15-bit SPI register (mode 0) built from the PDK's 1.2 V standard cells. The host shifts the
+word {TAP, P3, P2, P1, P0} in on rising SCLK while CSN is low, TAP[2] first and P0[0] last, and CSN rising
+copies it to the pins. A frame of fewer than 15 bits leaves the pins unchanged, and a longer one loads its last
+15 bits, so several registers can be chained through SDO. SDO shows the top bit of the shift register,
 re-timed on falling SCLK and held while CSN is high, so the next frame reads the word back on its rising edges.
-RSTN is asynchronous and active low. It sets every column to P = 3 and clears the shift register, the bit count
-and SDO.
+RSTN is asynchronous and active low. It sets every column to P = 3 and TAP to 0 (tap off), and clears the
+shift register, the bit count and SDO.
+
+A 12-bit frame of the earlier word {P3, P2, P1, P0} is a short frame and leaves every pin unchanged. TAP sets
+the pre-emphasis tap, which so far only the real-number model carries.
 
 ===== ===== =====
 Bits  Field Reset
 ===== ===== =====
+14:12 TAP   0
 11:9  P3    3
 8:6   P2    3
 5:3   P1    3
 2:0   P0    3
 ===== ===== =====
 
-For example, (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 011 111 000.
+For example, TAP = 5 with (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 101 011 111 000.
 
 =================== ===========================================================================
 Parameter           Value
@@ -105,7 +109,7 @@ SDI                 changes 2 to 5 ns after falling SCLK
 CSN falling         at least half an SCLK period before the first rising edge
 CSN rising          at least 2 ns after the last falling edge, half a period before the next rising edge
 SDO                 changes on falling SCLK, valid at least 5 ns before the next rising edge
-P0..P3              settle within 5 ns of CSN rising
+P0..P3, TAP         settle within 5 ns of CSN rising
 RSTN release        at least 2 ns after and 5 ns before any SCLK or CSN edge
 =================== ===========================================================================
 

@@ -112,7 +112,7 @@ the capacitance-only extraction of the core with its own row, core_fullscale. Th
 | IREF | in | about 1.2 V | 200 uA sunk from an external reference |
 | P0..P3[2:0] | in | 1.2 V CMOS | static, I_k = I_nom (5 + P_k)/8, nominal code 3 |
 | OUTP, OUTN | out | VCC - 0.05 to VCC - 0.91 V | each into 50 ohm to VCC |
-| SCLK, SDI, CSN, RSTN, SDO | twill_cfg | 1.2 V CMOS | SPI mode 0, 12-bit word loaded on CSN rising (configuration register) |
+| SCLK, SDI, CSN, RSTN, SDO | twill_cfg | 1.2 V CMOS | SPI mode 0, 15-bit word loaded on CSN rising (configuration register) |
 
 ## Data timing at the pins
 
@@ -134,16 +134,22 @@ after each crossing.
 
 ## Configuration register
 
-The pins P0..P3 are set through twill_cfg, a 12-bit SPI register (mode 0) built from the PDK's 1.2 V standard
-cells. The host shifts the word {P3, P2, P1, P0} in on rising SCLK while CSN is low, most significant bit first
-(P3[2] first, P0[0] last), and CSN rising copies it to the pins. A frame of fewer than 12 bits leaves the pins
-unchanged, and a longer one loads its last 12 bits, so registers can be chained through SDO. SDO shows the top
-bit of the shift register, re-timed on falling SCLK and held while CSN is high, so the next frame reads the word
-back on its rising edges. RSTN is asynchronous and active low. It sets every column to pin code 3 and clears the
-shift register, the bit count and SDO. For example, (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 011 111 000.
+The pins P0..P3 and the tap code TAP are set through twill_cfg, a 15-bit SPI register (mode 0) built from the
+PDK's 1.2 V standard cells. The host shifts the word {TAP, P3, P2, P1, P0} in on rising SCLK while CSN is low,
+most significant bit first (TAP[2] first, P0[0] last), and CSN rising copies it to the pins. A frame of fewer
+than 15 bits leaves the pins unchanged, and a longer one loads its last 15 bits, so registers can be chained
+through SDO. SDO shows the top bit of the shift register, re-timed on falling SCLK and held while CSN is high,
+so the next frame reads the word back on its rising edges. RSTN is asynchronous and active low. It sets every
+column to pin code 3 and TAP to 0 (tap off), and clears the shift register, the bit count and SDO. For example,
+TAP = 5 with (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 101 011 111 000.
+
+The register held 12 bits before the tap was added. A 12-bit frame of that earlier word is now a short frame
+and leaves every pin unchanged, so a host must send the tap field as well. TAP drives the tap input of the
+real-number model, and the tap's transistor circuit is not yet part of the macro.
 
 | Bits | Field | Reset |
 |---|---|---|
+| 14:12 | TAP | 0 |
 | 11:9 | P3 | 3 |
 | 8:6 | P2 | 3 |
 | 5:3 | P1 | 3 |
@@ -158,7 +164,7 @@ The register is signed off at an SCLK of 50 MHz (`flow/twill_cfg.sdc`), with the
 | CSN falling | at least half an SCLK period before the first rising edge |
 | CSN rising | at least 2 ns after the last falling edge and half a period before the next rising edge |
 | SDO | changes on falling SCLK, valid at least 5 ns before the next rising edge |
-| P0..P3 | settle within 5 ns of CSN rising |
+| P0..P3, TAP | settle within 5 ns of CSN rising |
 | RSTN release | at least 2 ns after and 5 ns before any SCLK or CSN edge |
 
 The stock OpenROAD flow (`flow/run.sh`) routes the register and times it at the slow (1.08 V, 125 C) and fast
