@@ -16,7 +16,6 @@ BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "twill_ladder.sv"
 PIN_SETS = [(3, 3, 3, 3), (7, 0, 0, 0), (0, 7, 3, 5)]
 UNIFORM_SETS = [(pin,) * 4 for pin in range(model_measure.PIN_CODES)]
-NOMINAL_TAP_NOTE = "current_tap_t0..7 are nominal values, not from a simulation"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to|cannot open", re.I)
 
@@ -82,12 +81,8 @@ def whole_steps(path):
 
 
 def write_parameters(path, parameters):
-    """The model's parameter file from the block runs' parameters.
-
-    The tap tails have no block run yet, so the tap currents are nominal, and the file says so."""
-    every = dict(parameters)
-    every.update(model_measure.nominal_tap_currents(nominal_tap=True))
-    Path(path).write_text(f"# {NOMINAL_TAP_NOTE}\n" + model_measure.format_parameters(every))
+    """The model's parameter file from the block runs' parameters."""
+    Path(path).write_text(model_measure.format_parameters(parameters))
 
 
 def model_levels(folder, parameters, pin_sets):
@@ -124,6 +119,13 @@ def main(argv=None):
     step, switch, drawn, high, low = (waves.column(path, names, data, name)
                                       for name in ("step", "switch", "drawn", "high", "low"))
     parameters = model_measure.extract_parameters(step, pins, switch, drawn, high, low, vcc)
+
+    # tap currents
+    path = folder / "model_tap.txt"
+    names, data = simulate("model_tap", folder, header, netlist)
+    step, tap, side, high, low = (waves.column(path, names, data, name) for name in ("step", "tap", "side", "high", "low"))
+    parameters.update(model_measure.extract_tap_currents(step, tap, side, high, low,
+                                                         model_measure.loaded_resistance(parameters)))
     parameter_file = folder / "twill_params.txt"
     write_parameters(parameter_file, parameters)
 
@@ -141,7 +143,8 @@ def main(argv=None):
         raise InputError(f"the model's table holds pin sets {sorted(model)}")
 
     compared = {pins: model[pins] for pins in PIN_SETS}
-    figures = {"inl_error_lsb": model_measure.inl_error(transistors, compared)}
+    figures = {"inl_error_lsb": model_measure.inl_error(transistors, compared),
+               "tap_error_pct": model_measure.tap_weight_error(parameters)}
 
     # the slopes bench's figure, from the model at every pin code in every column
     uniform = [(pins[0], code, level) for pins in UNIFORM_SETS for code, level in enumerate(model[pins])]

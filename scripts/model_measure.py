@@ -17,10 +17,8 @@ WEIGHT_FIRST = TEST_STEP + 1
 TEST_CURRENT = 1e-3
 LOAD = 50.0
 
-# tap pairs: I_nom TAP/16 and a fixed bleed at every TAP code
+# tap run: every TAP code with the tap pairs on either side
 TAP_CODES = 8
-NOMINAL_CURRENT = 2.3e-3
-NOMINAL_BLEED = 20e-6
 
 
 def programmed_units(pins):
@@ -145,15 +143,37 @@ def extract_parameters(steps, pins, switches, tests, outp, outn, vcc):
     return parameters
 
 
-def nominal_tap_currents(*, nominal_tap=False):
-    """current_tap_t<T> of the model at their nominal values, I_nom T/16 plus the bleed.
+def extract_tap_currents(steps, taps, sides, outp, outn, loaded):
+    """current_tap_t<T> from the tap run's table: step 2T has every tap pair on its OUTN side at TAP = T,
+    step 2T + 1 on its OUTP side. Three pairs move, and each moves both outputs by its current times
+    the loaded output resistance."""
+    rows = sorted(zip(steps, taps, sides, outp, outn))
+    if [int(row[0]) for row in rows] != list(range(2 * TAP_CODES)):
+        raise InputError(f"the tap run must hold steps 0 to {2 * TAP_CODES - 1} once each")
+    for step, tap, side, *_ in rows:
+        if (round(tap), round(side)) != (int(step) // 2, int(step) % 2) or abs(tap - round(tap)) > 1e-6:
+            raise InputError(f"step {int(step)} holds TAP {tap} and side {side}, not {int(step) // 2} and {int(step) % 2}")
+    vdiff = np.array([row[3] - row[4] for row in rows])
+    currents = {f"current_tap_t{code}": (vdiff[2 * code] - vdiff[2 * code + 1]) / (6 * loaded)
+                for code in range(TAP_CODES)}
+    bad = [name for name, value in currents.items() if not value > 0 or not np.isfinite(value)]
+    if bad:
+        raise InputError(f"tap currents not positive: {', '.join(bad)}")
+    return currents
 
-    These are not measured. The caller must say nominal_tap=True to take them, so that no parameter file
-    passes nominal tap currents off as block runs."""
-    if not nominal_tap:
-        raise InputError("the tap currents current_tap_t0..7 are nominal values, not from a simulation; "
-                         "pass nominal_tap=True to use them")
-    return {f"current_tap_t{code}": NOMINAL_CURRENT * code / 16 + NOMINAL_BLEED for code in range(TAP_CODES)}
+
+def tap_weight_error(parameters):
+    """Largest |w(T)/(T/16) - 1| in percent over TAP = 1 to 7, w(T) being the tap current above the bleed
+    over the mean unit current of the columns at the reset pin code."""
+    unit = np.mean([parameters[f"current_c{column}_p{RESET_PIN}"] for column in range(COLUMNS)])
+    bleed = parameters["current_tap_t0"]
+    return max(100 * abs((parameters[f"current_tap_t{code}"] - bleed) / unit / (code / 16) - 1)
+               for code in range(1, TAP_CODES))
+
+
+def loaded_resistance(parameters):
+    """Output resistance at n3 with the load, from the model's r_out and r_load."""
+    return 1 / (1 / parameters["r_out"] + 1 / parameters["r_load"])
 
 
 def format_parameters(parameters):

@@ -77,10 +77,9 @@ def test_parameter_file_sets_column_currents(programs, tmp_path):
 
 
 def test_the_model_bench_file_loads(programs, tmp_path):
-    measured = dict(line.split("#")[0].split() for line in nominal_lines() if not line.startswith("current_tap"))
+    measured = dict(line.split("#")[0].split() for line in nominal_lines())
     written = tmp_path / "written.txt"
     model_bench.write_parameters(written, {name: float(value) for name, value in measured.items()})
-    assert written.read_text().startswith("# current_tap_t0..7 are nominal values")
     levels = transfer(programs, tmp_path, "3333,7000", f"+twill_params={written}")
     given = transfer(programs, tmp_path, "3333,7000", f"+twill_params={CASES / 'model_params_column2_low.txt'}")
     assert levels == pytest.approx(given, rel=1e-9)

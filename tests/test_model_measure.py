@@ -192,19 +192,90 @@ def test_a_rising_output_under_test_current_fails():
         model_measure.extract_parameters(*columns, 2.5)
 
 
-# tap currents, nominal until the tap tails have block runs
+# tap currents from the tap run
 
-def test_nominal_tap_currents_need_the_flag():
-    with pytest.raises(InputError, match="nominal values, not from a simulation"):
-        model_measure.nominal_tap_currents()
+LOADED = 25.0
 
 
-def test_nominal_tap_currents():
-    currents = model_measure.nominal_tap_currents(nominal_tap=True)
-    assert sorted(currents) == [f"current_tap_t{code}" for code in range(8)]
-    assert currents["current_tap_t0"] == pytest.approx(20e-6)
-    assert currents["current_tap_t7"] == pytest.approx(2.3e-3 * 7 / 16 + 20e-6)
-    assert currents["current_tap_t4"] - currents["current_tap_t0"] == pytest.approx(2.3e-3 / 4)
+def tap_run(currents, loaded=LOADED, offset=0.3):
+    """Steps, TAP codes, sides and outputs of a tap run whose three pairs carry the given currents."""
+    steps, taps, sides, high, low = [], [], [], [], []
+    for code, current in enumerate(currents):
+        for side in (0, 1):
+            # OUTN side: each pair pulls OUTN down; OUTP side: OUTP down
+            steps.append(2 * code + side)
+            taps.append(code)
+            sides.append(side)
+            high.append(2.5 - offset - 3 * current * loaded * side)
+            low.append(2.5 - offset - 3 * current * loaded * (1 - side))
+    return steps, taps, sides, high, low
+
+
+NOMINAL_TAP = [2.3e-3 * code / 16 + 20e-6 for code in range(8)]
+
+
+def test_tap_currents_come_back():
+    currents = model_measure.extract_tap_currents(*tap_run(NOMINAL_TAP), LOADED)
+    assert sorted(currents) == sorted(f"current_tap_t{code}" for code in range(8))
+    for code in range(8):
+        assert currents[f"current_tap_t{code}"] == pytest.approx(NOMINAL_TAP[code], rel=1e-9)
+
+
+def test_tap_currents_need_the_loaded_resistance():
+    currents = model_measure.extract_tap_currents(*tap_run(NOMINAL_TAP), 2 * LOADED)
+    assert currents["current_tap_t7"] == pytest.approx(NOMINAL_TAP[7] / 2)
+
+
+def test_swapped_tap_sides_fail():
+    steps, taps, sides, high, low = tap_run(NOMINAL_TAP)
+    with pytest.raises(InputError, match="not positive"):
+        model_measure.extract_tap_currents(steps, taps, sides, low, high, LOADED)
+
+
+def test_a_tap_step_off_the_plan_fails():
+    steps, taps, sides, high, low = tap_run(NOMINAL_TAP)
+    taps[5] = 1
+    with pytest.raises(InputError, match="step 5"):
+        model_measure.extract_tap_currents(steps, taps, sides, high, low, LOADED)
+
+
+def test_a_missing_tap_step_fails():
+    run = [column[:-1] for column in tap_run(NOMINAL_TAP)]
+    with pytest.raises(InputError, match="steps 0 to 15"):
+        model_measure.extract_tap_currents(*run, LOADED)
+
+
+def weights_parameters(tap_currents, unit=2.3e-3):
+    parameters = {f"current_c{column}_p3": unit for column in range(4)}
+    parameters.update({f"current_tap_t{code}": current for code, current in enumerate(tap_currents)})
+    return parameters
+
+
+def test_exact_tap_currents_have_no_weight_error():
+    assert model_measure.tap_weight_error(weights_parameters(NOMINAL_TAP)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, worst", [(2, 5, 5.0), (5, 2, 5.0)])
+def test_the_tap_weight_error_takes_the_worst_code(first, second, worst):
+    currents = list(NOMINAL_TAP)
+    currents[first] = 20e-6 + (currents[first] - 20e-6) * 1.02
+    currents[second] = 20e-6 + (currents[second] - 20e-6) * 0.95
+    assert model_measure.tap_weight_error(weights_parameters(currents)) == pytest.approx(worst)
+
+
+def test_a_tap_twice_its_weight_reads_100_percent():
+    currents = [20e-6 + 2 * (current - 20e-6) for current in NOMINAL_TAP]
+    assert model_measure.tap_weight_error(weights_parameters(currents)) == pytest.approx(100)
+
+
+def test_the_weight_is_read_above_the_bleed():
+    # a bleed of 20 uA is about 14 % of the TAP = 1 unit, so counting it would fail the 3 % row
+    currents = [2.3e-3 * code / 16 + 20e-6 for code in range(8)]
+    assert model_measure.tap_weight_error(weights_parameters(currents)) < 1e-9
+
+
+def test_loaded_resistance():
+    assert model_measure.loaded_resistance({"r_out": 50.0, "r_load": 50.0}) == pytest.approx(25.0)
 
 
 def test_parameter_file_lines():
