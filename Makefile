@@ -30,7 +30,7 @@ build/core.gds: layout/core.tcl build/core_devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/core.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/core.magic.log)"; exit 1; }
 
-build/core.spice: build/switch_quad.spice build/ladder.spice spice/core.sp
+build/core.spice: build/switch_quad.spice build/tap_quad.spice build/ladder.spice spice/core.sp
 	cat $^ >$@
 
 picture: doc/core_layout.png

@@ -49,6 +49,17 @@ rs32n level_n s32n 100
 rs33p level_p s33p 100
 rs33n level_n s33n 100
 
+* tap pairs held at a delayed symbol of 0, each steering its bleed into OUTN at both codes
+rts1p level_low ts1p 100
+rts1n level_high ts1n 100
+rts2p level_low ts2p 100
+rts2n level_high ts2n 100
+rts3p level_low ts3p 100
+rts3n level_high ts3n 100
+ite1 te1 0 20u
+ite2 te2 0 20u
+ite3 te3 0 20u
+
 * column bias: a tail's own npn and rppd, diode-connected, from a 1 Mohm, 1 pF current source
 iref0 vcc vb0 575u
 rref0 vcc vb0 1meg
@@ -77,7 +88,7 @@ rloadn vcc outn 50
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n vb0 vb1 vb2 vb3 outp outn vcc 0 core
+xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 vb0 vb1 vb2 vb3 outp outn vcc 0 core
 
 .control
 op

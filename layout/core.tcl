@@ -1,4 +1,4 @@
-# DAC core: five switch quads under the two R-2R ladders
+# DAC core: five switch quads and the tap quad under the two R-2R ladders
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Kit PCells from layout/devices.py, kept exactly as drawn
@@ -185,8 +185,11 @@ port_label vcc metal1 [expr {$centre - 20}] [expr {$top_top - 6}] [expr {$centre
 
 # Switch quads, top to bottom: bit 3 (at the output), bit 2, bit 1, bit 0, carry. In each quad the
 # ten switches sit at a 15 um pitch: a dummy, the pairs of columns 0 to 3 (N then P), a dummy.
+# The tap row sits between the bit-3 quad and the ladder.
 set quad_x 48.725
 set quad_pitch 79.0
+set quad_top -34.5
+set tap_y -18.5
 set quads {3 2 1 0 c}
 
 # Collector trunks. A static code can steer a node's whole current into one trunk, so the path is
@@ -202,7 +205,7 @@ set trunk_table {
     outp    {}  {}   103.1 3.8  5 {0}
 }
 set mirror_net {p0 n0 p1 n1 p2 n2 outp outn}
-set lowest [expr {-26.0 - 4 * $quad_pitch - 67}]
+set lowest [expr {$quad_top - 4 * $quad_pitch - 67}]
 proc mirror_x {left width} {
     if {$left eq ""} { return "" }
     return [expr {2 * $::centre - $left - $width}]
@@ -276,7 +279,7 @@ foreach {clear_left clear_right clear_top} $clearings {
 }
 foreach {net top_x top_width x width junction served} $trunks {
     set side [expr {[string index $net 0] eq "p" || $net eq "outp" ? "p" : "n"}]
-    set lowest_quad [expr {-26.0 - [tcl::mathfunc::max {*}$served] * $quad_pitch}]
+    set lowest_quad [expr {$quad_top - [tcl::mathfunc::max {*}$served] * $quad_pitch}]
     set reach [expr {$lowest_quad + ($side eq "p" ? 2.0 : 9.0)}]
 
     # junction stack over the node plate
@@ -310,7 +313,7 @@ foreach {net top_x top_width x width junction served} $trunks {
 set return_straps {40.0 68.8 71.0 94.6 111.4 128.8 145.6 169.8 172.0 201.5}
 
 for {set quad 0} {$quad < 5} {incr quad} {
-    set y [expr {-26.0 - $quad * $quad_pitch}]
+    set y [expr {$quad_top - $quad * $quad_pitch}]
     set bit [lindex $quads $quad]
     set left [expr {$quad_x - 9}]
     set right [expr {$quad_x + 153}]
@@ -451,23 +454,87 @@ for {set quad 0} {$quad < 5} {incr quad} {
     }
 }
 
+# Tap quad: three pairs of Nx=1 switches at an 8 um pitch between the output trunks, with a
+# dummy at both ends. The pairs are crossed, so the device with the p base sends its collector
+# to outp, the opposite of the main quads. Their tails are outside the core, and the emitters
+# are labelled on each pair's Metal2 link.
+set tap_pitch 8.0
+set tap_x [expr {$centre - 3.5 * $tap_pitch}]
+for {set position 0} {$position < 8} {incr position} {
+    place npn13G2_nx1 [expr {$tap_x + $tap_pitch * $position}] $tap_y
+}
+
+# Collector straps on Metal3, 1.4 um wide, outp below and outn above. Two collectors at most
+# meet on either side of a landing (2.06 mA).
+set tap_strap {outp 2.5 outn 5.5}
+set first [expr {$tap_x + $tap_pitch - 0.925}]
+set last [expr {$tap_x + 6 * $tap_pitch + 0.925}]
+foreach {net left right} [list outp $first [expr {$last - $tap_pitch}] outn [expr {$first + $tap_pitch}] $last] {
+    set strap [expr {$tap_y + [dict get $tap_strap $net]}]
+    rect metal3 $left $strap $right [expr {$strap + 1.4}]
+}
+
+for {set pair 1} {$pair <= 3} {incr pair} {
+    set xp [expr {$tap_x + (2 * $pair - 1) * $tap_pitch}]
+    set xn [expr {$xp + $tap_pitch}]
+
+    # collectors up to their straps
+    foreach {x net} [list $xp outp $xn outn] {
+        set strap [expr {$tap_y + [dict get $tap_strap $net]}]
+        rect metal1 [expr {$x - 0.925}] [expr {$tap_y + 1.01}] [expr {$x + 0.925}] [expr {$strap + 1.4}]
+        via 1 [expr {$x - 0.825}] [expr {$strap + 0.1}] [expr {$x + 0.825}] [expr {$strap + 1.3}]
+        via 2 [expr {$x - 0.825}] [expr {$strap + 0.1}] [expr {$x + 0.825}] [expr {$strap + 1.3}]
+    }
+
+    # base stubs and the pair emitter
+    foreach {x polarity} [list $xp p $xn n] {
+        rect metal1 [expr {$x - 0.975}] [expr {$tap_y - 3.5}] [expr {$x + 0.975}] [expr {$tap_y - 1.02}]
+        port_label ts$pair$polarity metal1 [expr {$x - 0.8}] [expr {$tap_y - 3.3}] [expr {$x + 0.8}] [expr {$tap_y - 1.6}]
+    }
+    rect metal2 [expr {$xp + 0.9}] [expr {$tap_y - 0.785}] [expr {$xn - 0.9}] [expr {$tap_y + 0.77}]
+    port_label te$pair metal2 [expr {$xp + 1.5}] [expr {$tap_y - 0.6}] [expr {$xn - 1.5}] [expr {$tap_y + 0.6}]
+}
+
+# dummies: every terminal on the supply edge
+foreach {x edge} [list $tap_x [expr {$quad_x - 9}] [expr {$tap_x + 7 * $tap_pitch}] [expr {$quad_x + 150}]] {
+    rect metal1 [expr {min($x - 0.925, $edge)}] [expr {$tap_y + 1.01}] [expr {max($x + 0.925, $edge + 3)}] [expr {$tap_y + 1.25}]
+    rect metal1 [expr {min($x - 0.975, $edge)}] [expr {$tap_y - 1.26}] [expr {max($x + 0.975, $edge + 3)}] [expr {$tap_y - 1.02}]
+    rect metal1 $edge [expr {$tap_y - 1.26}] [expr {$edge + 3}] [expr {$tap_y + 1.25}]
+    via 1 $edge [expr {$tap_y - 1.16}] [expr {$edge + 3}] [expr {$tap_y + 1.15}]
+    rect metal2 [expr {min($x - 0.925, $edge)}] [expr {$tap_y - 0.785}] [expr {max($x + 0.925, $edge + 3)}] [expr {$tap_y + 0.77}]
+}
+
+# Landings on the output trunks. Above them a trunk can carry the bit-3 quad and the tap at
+# once (16.9 mA), so from there up to the junction its Metal4 and Metal5 are widened to 5 um.
+foreach {net top_x top_width x width junction served} $trunks {
+    if {$net ni {outp outn}} continue
+    set left [expr {$x - 0.6}]
+    set right [expr {$x + $width + 0.6}]
+    set strap [expr {$tap_y + [dict get $tap_strap $net]}]
+    foreach layer {metal4 metal5} {
+        rect $layer $left $strap $right -2.9
+    }
+    via 3 [expr {$left + 0.2}] [expr {$strap + 0.1}] [expr {$right - 0.2}] [expr {$strap + 1.3}]
+    via 4 [expr {$left + 0.2}] [expr {$strap + 0.1}] [expr {$right - 0.2}] [expr {$strap + 1.3}]
+}
+
 # supply return straps on TopMetal1 and TopMetal2 over the quads
 foreach {x1 x2} $return_straps {
     foreach layer {metal6 metal7} {
-        rect $layer $x1 $lowest $x2 -12.0
+        rect $layer $x1 $lowest $x2 [expr {$quad_top + 14.0}]
     }
-    rect via6 [expr {$x1 + 0.6}] [expr {$lowest + 0.6}] [expr {$x2 - 0.6}] -12.6
+    rect via6 [expr {$x1 + 0.6}] [expr {$lowest + 0.6}] [expr {$x2 - 0.6}] [expr {$quad_top + 13.4}]
 }
 
 # bias straps run through every quad, supply edges join the rails
-set top_y [expr {-26.0 + 11.5}]
+set top_y [expr {$quad_top + 11.5}]
 for {set column 0} {$column < 4} {incr column} {
     set x [expr {$quad_x + 15 * (1 + 2 * $column) + 22}]
     rect metal2 $x $lowest [expr {$x + 1.5}] $top_y
     port_label vb$column metal2 $x [expr {$top_y - 2}] [expr {$x + 1.5}] $top_y
 }
 foreach x [list [expr {$quad_x - 9}] [expr {$quad_x + 150}]] {
-    rect metal2 $x $lowest [expr {$x + 3}] [expr {-26.0 + 1.46}]
+    rect metal2 $x $lowest [expr {$x + 3}] [expr {$tap_y + 1.25}]
 }
 port_label vss metal2 [expr {$quad_x - 9}] [expr {$lowest + 1}] [expr {$quad_x - 6}] [expr {$lowest + 2.5}]
 

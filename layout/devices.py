@@ -12,6 +12,7 @@ devices = [
     ("npn13G2_nx10", "npn13G2", {"Nx": 10}),
     ("rsil_unit", "rsil", {"w": "8u", "l": "27.3u"}),
     ("rppd_emitter", "rppd", {"w": "4u", "l": "5u"}),
+    ("npn13G2_nx1", "npn13G2", {"Nx": 1}),
 ]
 
 for index, (name, pcell, parameters) in enumerate(devices):
