@@ -178,11 +178,18 @@ Drawn core
 The core is drawn by ``layout/core.tcl`` in Magic from the PDK's own devices. ``sg13g2_pr.gds`` holds only an
 Nx=1 npn13G2, and splitting the Nx=4 switches and Nx=10 tails into single-emitter copies would multiply the
 device count of the whole-circuit transients. ``layout/devices.py`` therefore writes the PDK's KLayout PCells
-(npn13G2 with Nx=4 and Nx=10, the rsil unit and the rppd emitter resistor) into a GDS, which Magic reads after
+(npn13G2 with Nx=1, 4 and 10, the rsil unit and the rppd emitter resistor) into a GDS, which Magic reads after
 ``gds readonly true``. In each quad the four columns' pairs sit side by side in the order 0 1 2 3 with a dummy
 switch at both ends, and the four tails of each pair sit under it, each with its rppd right below. The dummies
-stay in the extracted netlist (ten npn13G2 with every terminal on VSS and two rsil from VCC to VCC) and are
+stay in the extracted netlist (twelve npn13G2 with every terminal on VSS and two rsil from VCC to VCC) and are
 dropped by LVS.
+
+The tap quad is one row of eight Nx=1 switches at an 8 um pitch, placed under the ladders between the two
+output trunks: a dummy, the three crossed pairs and a dummy. The quads were moved down by 8.5 um to make room
+for it. Its tails stay schematic, so each pair's emitter link is a core port (te1 to te3), labelled on Metal2
+between the pair, and the six bases are labelled on their Metal1 stubs like the switch bases of the quads. The
+``core_static`` bench holds every tap pair at a delayed symbol of 0 and sinks 20 uA from each emitter, so the
+tap adds the same current to OUTN at both codes and leaves the full scale unchanged.
 
 The first cut wired the rppd feet to VSS through 3 um wide Metal2 edges to one label at the bottom left. A rough
 lumped model of that return gave a full scale 32 % low, 0.48 LSB of INL and 0.62 LSB of DNL, none of which the
@@ -283,6 +290,14 @@ current density (collector path current density, below). The output nodes fell t
 this build. The worst sample is the first 63 after a long run of code 0, which reads 0.17 LSB short at tt and
 0.27 LSB short at slow_hot.
 
+The tap quad loads the output nodes as well. With it, the extraction gives outp 77 fF and outn 83 fF, against
+67 and 71 fF without it (``signoff run signoff/core.toml`` before and after). Of the 10 and 12 fF added, 4 and 6
+fF are to VSS, 1.8 fF is between outp and outn, 2 fF is to the nearby trunks of p0 and p2 (n0 and n2) and 1.2
+and 1.7 fF are to the tap emitters. Part of it is the 8.5 um that every trunk grew to reach the moved quads. A
+scratch layout with the quads moved down 12 um and no tap row gave 3.3 fF more on each output, and a first tap
+row at a 10 um pitch, with 2 um straps and 12 um of extra trunk, gave 83 and 88 fF. The tap emitters te1 to te3
+get 2.2 to 2.6 fF each. The transfer and spectrum benches have not been run with the tap quad in the core.
+
 The extracted core also costs SFDR. At slow_hot the spectrum bench read 40.2 dBc with the shortened Metal4
 trunks and reads 41.2 dBc with the TopMetal1 trunks (CI run), against 45.7 dBc on the schematic with no
 wiring load, 45.7 dBc with 34 fF added on every switch emitter node (the extracted figure) and 44.0 dBc with the earlier 40 fF estimate on the ladder nodes (``signoff sim`` runs). With the Metal4
@@ -306,32 +321,43 @@ therefore widens in steps towards the landing (2.5, 4.5 and 6 um past one, two a
 collectors). Node p0 serves the carry and bit 0 quads, so its trunk carries 27.6 mA while each of
 its two landings carries 13.8 mA.
 
-=====================================  ========  ==================  =========  ======
-Path                                   Current   Drawn               Limit      Margin
-=====================================  ========  ==================  =========  ======
-Collector finger, Metal1               3.45 mA   7.4 um              7.4 mA     2.14
-Collector Via1 and Via2, each          3.45 mA   60 cuts             24.0 mA    6.96
-Strap, Metal3, past one collector      3.45 mA   2.5 um              5.0 mA     1.45
-Strap, Metal3, past two collectors     6.9 mA    4.5 um              9.0 mA     1.30
-Strap, Metal3, past three collectors   10.35 mA  6.0 um              12.0 mA    1.16
-Landing Via3 and Via4, p1 and p2       13.8 mA   48 cuts             19.2 mA    1.39
-Landing Via3 and Via4, p0 (per quad)   13.8 mA   60 cuts             24.0 mA    1.74
-Landing TopVia1, p0, p1 and p2         13.8 mA   12 cuts             16.8 mA    1.22
-Landing Via3 and Via4, outp            13.8 mA   84 cuts             33.6 mA    2.43
-Trunk over the quads, TopMetal1, p0    27.6 mA   2.6 um              39.0 mA    1.41
-Trunk over the quads, TopMetal1, p1    13.8 mA   2.1 um              31.5 mA    2.28
-Trunk over the quads, TopMetal1, p2    13.8 mA   2.1 um              31.5 mA    2.28
-Trunk over the ladder, TopMetal1, p0   27.6 mA   2.6 um              39.0 mA    1.41
-Trunk over the ladder, TopMetal1, p1   13.8 mA   2.1 um              31.5 mA    2.28
-Trunk over the ladder, TopMetal1, p2   13.8 mA   2.1 um              31.5 mA    2.28
-Junction TopVia1, p0                   27.6 mA   36 cuts             50.4 mA    1.83
-Trunk, Metal4 and Metal5, outp         13.8 mA   3.8 um + 3.8 um     15.2 mA    1.10
-Junction Via1 and Via2, p0             27.6 mA   136 cuts            54.4 mA    1.97
-Junction Via3 and Via4, p0             27.6 mA   165 cuts            66.0 mA    2.39
-Junction Via3, p1                      13.8 mA   198 cuts            79.2 mA    5.74
-Junction Via3, p2                      13.8 mA   165 cuts            66.0 mA    4.78
-Junction Via1 to Via4, outp            13.8 mA   77 cuts             30.8 mA    2.23
-=====================================  ========  ==================  =========  ======
+A tap switch carries at most 1.03 mA (TAP = 7 and the bleed). The tap collectors land on the output trunks
+between the bit-3 quad and the junction. At a static code the two never fill one trunk together (13.8 mA at
+most), but a flop can hold any state (with the clock stopped, for example), so the bit-3 quad and all three tap
+pairs can send 13.8 + 3.1 = 16.9 mA into one output at once. The trunk is therefore widened to 5 um on Metal4 and Metal5 from
+the tap landing up to the junction.
+
+=============================================  ========  ==================  =========  ======
+Path                                           Current   Drawn               Limit      Margin
+=============================================  ========  ==================  =========  ======
+Collector finger, Metal1                       3.45 mA   7.4 um              7.4 mA     2.14
+Collector Via1 and Via2, each                  3.45 mA   60 cuts             24.0 mA    6.96
+Strap, Metal3, past one collector              3.45 mA   2.5 um              5.0 mA     1.45
+Strap, Metal3, past two collectors             6.9 mA    4.5 um              9.0 mA     1.30
+Strap, Metal3, past three collectors           10.35 mA  6.0 um              12.0 mA    1.16
+Landing Via3 and Via4, p1 and p2               13.8 mA   48 cuts             19.2 mA    1.39
+Landing Via3 and Via4, p0 (per quad)           13.8 mA   60 cuts             24.0 mA    1.74
+Landing TopVia1, p0, p1 and p2                 13.8 mA   12 cuts             16.8 mA    1.22
+Landing Via3 and Via4, outp                    13.8 mA   84 cuts             33.6 mA    2.43
+Trunk over the quads, TopMetal1, p0            27.6 mA   2.6 um              39.0 mA    1.41
+Trunk over the quads, TopMetal1, p1            13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the quads, TopMetal1, p2            13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p0           27.6 mA   2.6 um              39.0 mA    1.41
+Trunk over the ladder, TopMetal1, p1           13.8 mA   2.1 um              31.5 mA    2.28
+Trunk over the ladder, TopMetal1, p2           13.8 mA   2.1 um              31.5 mA    2.28
+Junction TopVia1, p0                           27.6 mA   36 cuts             50.4 mA    1.83
+Trunk, Metal4 and Metal5, outp, below the tap  13.8 mA   3.8 um + 3.8 um     15.2 mA    1.10
+Trunk, Metal4 and Metal5, outp, above the tap  16.9 mA   5.0 um + 5.0 um     20.0 mA    1.18
+Junction Via1 and Via2, p0                     27.6 mA   136 cuts            54.4 mA    1.97
+Junction Via3 and Via4, p0                     27.6 mA   165 cuts            66.0 mA    2.39
+Junction Via3, p1                              13.8 mA   198 cuts            79.2 mA    5.74
+Junction Via3, p2                              13.8 mA   165 cuts            66.0 mA    4.78
+Junction Via1 to Via4, outp                    16.9 mA   77 cuts             30.8 mA    1.82
+Tap collector finger, Metal1                   1.03 mA   1.85 um             1.85 mA    1.80
+Tap collector Via1 and Via2, each              1.03 mA   12 cuts             4.8 mA     4.66
+Tap strap, Metal3, past two collectors         2.06 mA   1.4 um              2.8 mA     1.36
+Tap landing Via3 and Via4, outp                3.09 mA   33 cuts             13.2 mA    4.27
+=============================================  ========  ==================  =========  ======
 
 The first cut ran the trunks on Metal4 at 2.3 to 3 um and the straps on Metal3 at 2.5 um, three to six
 times over the limit. The trunks now run on TopMetal1 from each trunk's lowest quad to its ladder junction, so

@@ -94,10 +94,12 @@ three runs of `make sfdr-sweep`), so they are about 1.6 times the unshared figur
 
 ## Drawn core
 
-The core (five switch quads and both ladders) is drawn by `layout/core.tcl` in Magic from the PDK's KLayout
-PCells and is 94,449 um² (signoff's core.area_um2). The ladders are mirrored about the centre at the top, and the
-quads sit below them, bit 3 nearest the output and the carry quad farthest. `signoff/core.toml` runs DRC, LVS and
-the capacitance-only extraction of the core with its own row, core_fullscale. The picture is drawn by
+The core (five switch quads, the tap quad and both ladders) is drawn by `layout/core.tcl` in Magic from the
+PDK's KLayout PCells and is 95,828 um² (signoff's core.area_um2). The ladders are mirrored about the centre at the
+top. The tap quad's row sits right under them, between the output trunks, and the switch quads below it, bit 3
+nearest the output and the carry quad farthest. The tap pairs' tails stay outside the core, so their emitters
+(te1 to te3) are core ports like the switch bases. `signoff/core.toml` runs DRC, LVS and the capacitance-only
+extraction of the core with its own row, core_fullscale. The picture is drawn by
 `make picture` and leaves out the supply return metal above Metal4.
 
 ![Drawn core](doc/core_layout.png)
