@@ -172,9 +172,8 @@ xtapdrive3 ti3p ti3n ts3p ts3n vbn vcc 0 tap_predriver
 xtail1 te1 vbt tap0 tap1 tap2 0 tap_tail
 xtail2 te2 vbt tap0 tap1 tap2 0 tap_tail
 xtail3 te3 vbt tap0 tap1 tap2 0 tap_tail
-xtap ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 outp outn 0 tap_quad
 
-xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n vb0 vb1 vb2 vb3 outp outn vcc 0 core
+xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 vb0 vb1 vb2 vb3 outp outn vcc 0 core
 
 * loads, 50 ohm to VCC and 100 fF of pad on each side
 rloadp outp vcc 50

@@ -4,62 +4,93 @@ K {}
 V {}
 S {}
 E {}
-T {Tap quad, three crossed switch pairs at the output node} 40 -500 0 0 0.5 0.5 {}
-C {ipin.sym} 60 0 0 0 {name=p1 lab=s1p}
-C {lab_pin.sym} 80 0 0 1 {name=l1 sig_type=std_logic lab=s1p}
-C {ipin.sym} 60 40 0 0 {name=p2 lab=s1n}
-C {lab_pin.sym} 80 40 0 1 {name=l2 sig_type=std_logic lab=s1n}
-C {ipin.sym} 60 80 0 0 {name=p3 lab=s2p}
-C {lab_pin.sym} 80 80 0 1 {name=l3 sig_type=std_logic lab=s2p}
-C {ipin.sym} 60 120 0 0 {name=p4 lab=s2n}
-C {lab_pin.sym} 80 120 0 1 {name=l4 sig_type=std_logic lab=s2n}
-C {ipin.sym} 60 160 0 0 {name=p5 lab=s3p}
-C {lab_pin.sym} 80 160 0 1 {name=l5 sig_type=std_logic lab=s3p}
-C {ipin.sym} 60 200 0 0 {name=p6 lab=s3n}
-C {lab_pin.sym} 80 200 0 1 {name=l6 sig_type=std_logic lab=s3n}
-C {ipin.sym} 60 240 0 0 {name=p7 lab=e1}
-C {lab_pin.sym} 80 240 0 1 {name=l7 sig_type=std_logic lab=e1}
-C {ipin.sym} 60 280 0 0 {name=p8 lab=e2}
-C {lab_pin.sym} 80 280 0 1 {name=l8 sig_type=std_logic lab=e2}
-C {ipin.sym} 60 320 0 0 {name=p9 lab=e3}
-C {lab_pin.sym} 80 320 0 1 {name=l9 sig_type=std_logic lab=e3}
-C {opin.sym} 1400 -100 0 0 {name=p10 lab=np}
-C {lab_pin.sym} 1380 -100 0 0 {name=l10 sig_type=std_logic lab=np}
-C {opin.sym} 1400 -60 0 0 {name=p11 lab=nn}
-C {lab_pin.sym} 1380 -60 0 0 {name=l11 sig_type=std_logic lab=nn}
-C {iopin.sym} 60 400 0 1 {name=p12 lab=vss}
-C {lab_pin.sym} 80 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=np}
-C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {crossed, a set delayed t_k
-steers into OUTP; Nx=1 for
-at most 1.03 mA} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 450 0 0 0 {name=Q1N model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 470 -30 0 1 {name=l17 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 430 0 0 0 {name=l18 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 470 30 0 1 {name=l19 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 470 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {matches XQ1P} 490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 650 0 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 670 -30 0 1 {name=l21 sig_type=std_logic lab=np}
-C {lab_pin.sym} 630 0 0 0 {name=l22 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 670 30 0 1 {name=l23 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 670 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2N model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 820 30 0 1 {name=l27 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q3P model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l29 sig_type=std_logic lab=np}
-C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=s3p}
-C {lab_pin.sym} 1020 30 0 1 {name=l31 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1150 0 0 0 {name=Q3N model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1170 -30 0 1 {name=l33 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 1130 0 0 0 {name=l34 sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 1170 30 0 1 {name=l35 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 1170 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {ipin.sym} 60 -20 0 0 {name=p1 lab=s1p}
+C {ipin.sym} 60 20 0 0 {name=p2 lab=s1n}
+C {ipin.sym} 60 60 0 0 {name=p3 lab=s2p}
+C {ipin.sym} 60 100 0 0 {name=p4 lab=s2n}
+C {ipin.sym} 60 140 0 0 {name=p5 lab=s3p}
+C {ipin.sym} 60 180 0 0 {name=p6 lab=s3n}
+C {iopin.sym} 60 300 0 1 {name=p7 lab=e1}
+C {iopin.sym} 60 340 0 1 {name=p8 lab=e2}
+C {iopin.sym} 60 380 0 1 {name=p9 lab=e3}
+C {opin.sym} 1900 -120 0 0 {name=p10 lab=np}
+C {opin.sym} 1900 -160 0 0 {name=p11 lab=nn}
+C {iopin.sym} 60 460 0 1 {name=p12 lab=vss}
+T {Three crossed tap switch pairs for the output node, tails outside} 40 -300 0 0 0.5 0.5 {}
+N 60 -20 120 -20 {}
+C {lab_pin.sym} 120 -20 0 1 {name=l1 sig_type=std_logic lab=s1p}
+N 60 20 120 20 {}
+C {lab_pin.sym} 120 20 0 1 {name=l2 sig_type=std_logic lab=s1n}
+N 60 60 120 60 {}
+C {lab_pin.sym} 120 60 0 1 {name=l3 sig_type=std_logic lab=s2p}
+N 60 100 120 100 {}
+C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=s2n}
+N 60 140 120 140 {}
+C {lab_pin.sym} 120 140 0 1 {name=l5 sig_type=std_logic lab=s3p}
+N 60 180 120 180 {}
+C {lab_pin.sym} 120 180 0 1 {name=l6 sig_type=std_logic lab=s3n}
+N 60 300 120 300 {}
+C {lab_pin.sym} 120 300 0 1 {name=l7 sig_type=std_logic lab=e1}
+N 60 340 120 340 {}
+C {lab_pin.sym} 120 340 0 1 {name=l8 sig_type=std_logic lab=e2}
+N 60 380 120 380 {}
+C {lab_pin.sym} 120 380 0 1 {name=l9 sig_type=std_logic lab=e3}
+N 60 460 120 460 {}
+C {lab_pin.sym} 120 460 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=1}
+N 520 0 560 0 {}
+C {lab_pin.sym} 560 0 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 780 0 740 0 {}
+C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 480 0 450 0 {}
+C {lab_pin.sym} 450 0 0 0 {name=l13 sig_type=std_logic lab=s1p}
+N 820 0 850 0 {}
+C {lab_pin.sym} 850 0 0 1 {name=l14 sig_type=std_logic lab=s1n}
+N 520 -30 520 -120 {}
+N 780 -30 780 -160 {}
+N 520 30 520 80 {}
+N 520 80 780 80 {}
+N 780 80 780 30 {}
+C {lab_wire.sym} 560 80 0 0 {name=l15 sig_type=std_logic lab=e1}
+T {1.03 mA at most (TAP = 7
+plus the bleed), one stripe} 260 -60 0 0 0.2 0.2 {}
+T {matches XQ1P} 840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=1}
+N 1020 0 1060 0 {}
+C {lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+N 1280 0 1240 0 {}
+C {lab_pin.sym} 1240 0 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 980 0 950 0 {}
+C {lab_pin.sym} 950 0 0 0 {name=l18 sig_type=std_logic lab=s2p}
+N 1320 0 1350 0 {}
+C {lab_pin.sym} 1350 0 0 1 {name=l19 sig_type=std_logic lab=s2n}
+N 1020 -30 1020 -120 {}
+N 1280 -30 1280 -160 {}
+N 1020 30 1020 80 {}
+N 1020 80 1280 80 {}
+N 1280 80 1280 30 {}
+C {lab_wire.sym} 1060 80 0 0 {name=l20 sig_type=std_logic lab=e2}
+T {matches XQ1P} 860 -60 0 0 0.2 0.2 {}
+T {matches XQ1P} 1340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q3P model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 1 {name=Q3N model=npn13G2 spiceprefix=X Nx=1}
+N 1520 0 1560 0 {}
+C {lab_pin.sym} 1560 0 0 1 {name=l21 sig_type=std_logic lab=vss}
+N 1780 0 1740 0 {}
+C {lab_pin.sym} 1740 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+N 1480 0 1450 0 {}
+C {lab_pin.sym} 1450 0 0 0 {name=l23 sig_type=std_logic lab=s3p}
+N 1820 0 1850 0 {}
+C {lab_pin.sym} 1850 0 0 1 {name=l24 sig_type=std_logic lab=s3n}
+N 1520 -30 1520 -120 {}
+N 1780 -30 1780 -160 {}
+N 1520 30 1520 80 {}
+N 1520 80 1780 80 {}
+N 1780 80 1780 30 {}
+C {lab_wire.sym} 1560 80 0 0 {name=l25 sig_type=std_logic lab=e3}
+T {matches XQ1P} 1360 -60 0 0 0.2 0.2 {}
+T {matches XQ1P} 1840 -60 0 0 0.2 0.2 {}
+N 520 -120 1900 -120 {}
+N 780 -160 1900 -160 {}

@@ -50,10 +50,9 @@ xtapref iref vbt vcc vss tap_reference
 xtail1 te1 vbt tap0 tap1 tap2 vss tap_tail
 xtail2 te2 vbt tap0 tap1 tap2 vss tap_tail
 xtail3 te3 vbt tap0 tap1 tap2 vss tap_tail
-xtap ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 outp outn vss tap_quad
 
 * switch quads and ladders
-xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n vb0 vb1 vb2 vb3 outp outn vcc vss core
+xcore s0cp s0cn s00p s00n s01p s01n s02p s02n s03p s03n s1cp s1cn s10p s10n s11p s11n s12p s12n s13p s13n s2cp s2cn s20p s20n s21p s21n s22p s22n s23p s23n s3cp s3cn s30p s30n s31p s31n s32p s32n s33p s33n ts1p ts1n ts2p ts2n ts3p ts3n te1 te2 te3 vb0 vb1 vb2 vb3 outp outn vcc vss core
 
 * wiring to the core, from the floorplan (design notes, wiring loads)
 * base lines on Metal3 at 0.15 fF/um, slices of columns 0 and 1 left of the core, 2 and 3 right
