@@ -57,7 +57,12 @@ N 1150 280 1150 230 {}
 C {lab_wire.sym} 550 280 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 360 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=10}
 T {1.0 mA tail from ten vbn units} 820 315 0 0 0.2 0.2 {}
-N 800 280 800 330 {}
+N 800 270 800 280 {}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 model=rppd spiceprefix=X w=2u l=1.3u m=1 b=0 body=vss}
+T {205 ohm keeps the tail's drain capacitance
+off the clock pair, whose common emitter
+follows the clock crossings (design notes,
+clock ripple)} 830 240 0 0 0.2 0.2 {}
 N 800 360 860 360 {}
 C {lab_pin.sym} 860 360 0 1 {name=l10 sig_type=std_logic lab=vss}
 N 100 360 760 360 {}

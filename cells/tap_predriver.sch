@@ -53,7 +53,8 @@ N 580 80 580 30 {}
 C {lab_wire.sym} 370 80 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 430 170 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=16}
 T {16 x 100 uA tail units} 470 125 0 0 0.2 0.2 {}
-N 450 80 450 140 {}
+C {sg13g2_pr/rppd.sym} 450 110 0 0 {name=R4 model=rppd spiceprefix=X w=4u l=1.9u m=1 b=0 body=vss}
+T {140 ohm, as in the pre-driver} 480 90 0 0 0.2 0.2 {}
 N 450 170 510 170 {}
 C {lab_pin.sym} 510 170 0 1 {name=l5 sig_type=std_logic lab=vss}
 N 100 170 410 170 {}
