@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise logic flow plots
+.PHONY: all netlists layout picture stimulus test check signoff clean sfdr-sweep noise logic flow plots tap-off
 all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice)
@@ -93,6 +93,17 @@ $(SWEEP)/bin%/sfdr.log: $(SWEEP)/bin%/spectrum.sp $(SWEEP)/bin%/spectrum_stimulu
 	signoff sim benches/records.toml spectrum_bin$* --corner tt --samples 0 >$@.part
 	mv $@.part $@
 
+# the tap bench at TAP = 0, for the datasheet's plot beside CI's run at TAP = 7
+tap-off: build/tap_off/tap.log
+
+build/tap_off/tap.sp: benches/tap.sp
+	@mkdir -p $(@D)
+	sed -e 's|^\.include \(.*\)|.include $(CURDIR)/benches/\1|' -e 's|tap_code=7|tap_code=0|' $< >$@
+
+build/tap_off/tap.log: build/tap_off/tap.sp benches/tap_stimulus.inc
+	signoff sim benches/records.toml tap_off --corner tt --out build/tap_off/run >$@.part
+	mv $@.part $@
+
 noise: build/noise.log
 
 # the resistor check shows that the poly resistors make thermal noise in .noise
@@ -112,3 +123,5 @@ plots: picture
 	python3 scripts/datasheet_plots.py spectrum doc/datasheet_spectrum.png --wave $(RUNS)/spectrum/tt/spectrum.txt \
 	    --codes benches/spectrum.codes --start 2.8e-9 --period 100e-12
 	python3 scripts/datasheet_plots.py sweep doc/datasheet_sfdr_sweep.png $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)
+	python3 scripts/datasheet_plots.py tap doc/datasheet_tap.png 0=build/tap_off/run/spec/tap_off/tt/tap.txt \
+	    7=$(RUNS)/tap/tt/tap.txt

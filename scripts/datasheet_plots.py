@@ -150,6 +150,37 @@ def plot_sweep(logs, output):
     save(fig, output)
 
 
+def tap_run(text):
+    code, _, path = text.partition("=")
+    if not code.isdigit() or not 0 <= int(code) <= 7 or not path:
+        raise InputError(f"'{text}' is not TAP=WAVE with a TAP code 0 to 7")
+    return int(code), path
+
+
+def tap_waves(waves_by_tap):
+    """Time in ns and vdiff of each run, both read on one grid, TAP code first."""
+    read = {tap: waves.read_wave(path) for tap, path in waves_by_tap}
+    if len(read) != len(waves_by_tap):
+        raise InputError("each TAP code may be given once")
+    start = max(time[0] for time, _ in read.values())
+    stop = min(time[-1] for time, _ in read.values())
+    if stop <= start:
+        raise InputError("the tap runs do not overlap in time")
+    grid = np.linspace(start, stop, 2000)
+    return grid, {tap: np.interp(grid, time, vdiff) for tap, (time, vdiff) in sorted(read.items())}
+
+
+def plot_tap(waves_by_tap, output):
+    grid, levels = tap_waves(waves_by_tap)
+    fig, axes = figure(height=3.0)
+    for tap, vdiff in levels.items():
+        axes.plot(grid * 1e9, vdiff, linewidth=1.0, label=f"TAP = {tap}")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V(OUTP) - V(OUTN) (V)")
+    axes.legend(fontsize=8)
+    save(fig, output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -166,6 +197,9 @@ def main(argv=None):
     spectrum.add_argument("--codes", required=True)
     spectrum.add_argument("--start", type=float, required=True)
     spectrum.add_argument("--period", type=float, required=True)
+    tap = commands.add_parser("tap")
+    tap.add_argument("output")
+    tap.add_argument("runs", nargs="+", metavar="TAP=WAVE", help="a tap bench's wave and its TAP code")
     sweep = commands.add_parser("sweep")
     sweep.add_argument("output")
     sweep.add_argument("logs", nargs="+")
@@ -178,6 +212,8 @@ def main(argv=None):
             print(f"worst sample: {plot_linearity(args.tables, args.output)}")
         elif args.plot == "spectrum":
             plot_spectrum(args.wave, args.codes, args.start, args.period, args.output)
+        elif args.plot == "tap":
+            plot_tap([tap_run(run) for run in args.runs], args.output)
         else:
             plot_sweep(args.logs, args.output)
     except InputError as error:

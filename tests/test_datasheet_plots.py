@@ -56,3 +56,30 @@ def test_a_sweep_log_without_its_figure_fails(tmp_path):
     log.write_text("spectrum_bin5 tt: ngspice: timestep too small\n")
     with pytest.raises(waves.InputError, match="expected one line"):
         datasheet_plots.sweep_points([log])
+
+
+def wave(path, times, values):
+    path.write_text(" time vdiff\n" + "".join(f" {t:.6e} {v:.6e}\n" for t, v in zip(times, values)))
+    return path
+
+
+def test_tap_runs_share_one_grid(tmp_path):
+    first = wave(tmp_path / "a.txt", [0, 1e-9, 2e-9], [0.0, 0.1, 0.2])
+    second = wave(tmp_path / "b.txt", [0.5e-9, 3e-9], [1.0, 1.0])
+    grid, levels = datasheet_plots.tap_waves([(7, first), (0, second)])
+    assert list(levels) == [0, 7]
+    assert grid[0] == pytest.approx(0.5e-9) and grid[-1] == pytest.approx(2e-9)
+    assert levels[7][0] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("text", ["7", "8=a.txt", "x=a.txt", "7="])
+def test_a_tap_run_needs_its_code(text):
+    with pytest.raises(waves.InputError):
+        datasheet_plots.tap_run(text)
+
+
+def test_tap_runs_that_do_not_overlap_fail(tmp_path):
+    first = wave(tmp_path / "a.txt", [0, 1e-9], [0.0, 0.1])
+    second = wave(tmp_path / "b.txt", [2e-9, 3e-9], [1.0, 1.0])
+    with pytest.raises(waves.InputError, match="overlap"):
+        datasheet_plots.tap_waves([(7, first), (0, second)])
