@@ -123,5 +123,5 @@ plots: picture
 	python3 scripts/datasheet_plots.py spectrum doc/datasheet_spectrum.png --wave $(RUNS)/spectrum/tt/spectrum.txt \
 	    --codes benches/spectrum.codes --start 2.8e-9 --period 100e-12
 	python3 scripts/datasheet_plots.py sweep doc/datasheet_sfdr_sweep.png $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)
-	python3 scripts/datasheet_plots.py tap doc/datasheet_tap.png 0=build/tap_off/run/spec/tap_off/tt/tap.txt \
+	python3 scripts/datasheet_plots.py tap doc/datasheet_tap.png --start 1e-9 0=build/tap_off/run/spec/tap_off/tt/tap.txt \
 	    7=$(RUNS)/tap/tt/tap.txt

@@ -123,6 +123,45 @@ through its base-collector capacitance. At full scale every switch is on towards
 moves by 25 mV and OUTP by 11 mV (scratch run at tt, schematic). The ripple aliases to DC in the SFDR
 measurement, so no locked row sees it, but it is a clock spur on the modulator's drive.
 
+The dip has one cause in the latch and one in the pre-driver. The slave latch's tail node is the common emitter
+of its clock pair, so it follows the higher of the two clock inputs and falls by about a quarter of the clock
+swing at every crossing. The tail's hv NMOS (``m=10``, 100 um of width) has a large drain capacitance, and while
+the node falls that capacitance takes part of the tail current away from the pairs, so both outputs rise and the
+low one by the most. In the pre-driver the same happens with the on device's base: its emitter follows the dip,
+and the drain capacitance of the ``m=32`` tail takes or gives current at twice the clock rate, which moves the
+pre-driver's low output.
+
+An own row now holds the ripple at 0.5 LSB at every corner. Three attempts were recorded, each a scratch copy of
+the burst deck held at code 63 with every pin at 3 (extracted core, schematic cells before the power cuts below,
+1.6 to 2.6 ns folded onto one clock period), against 15.5 mV of ripple at tt and 19.5 mV at slow_cold without a
+change. A larger common-mode capacitor in the pre-driver (2.5 pF for 1.8 pF) took only 0.8 mV off at tt and was
+dropped, and so was a half-size tail NMOS behind the resistor of the third attempt (no change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, mV
+     - slow_cold, mV
+   * - 1: rppd between each tail and its hv NMOS, 48 ohm in the pre-driver and 100 ohm in the latch
+     - 8.4
+     - 10.0
+   * - 2: as 1, with 205 ohm in the latch
+     - 7.1
+     - 8.2
+   * - 3: as 2, with 70 ohm in the pre-driver (kept)
+     - 6.8
+     - 8.0
+
+The resistor keeps the NMOS drain capacitance behind it, so the common emitter sees a resistance instead of a
+capacitance at the clock's harmonics. The drop (0.21 V in the latch, 0.22 V in the pre-drivers) comes out of the
+NMOS drain, which keeps 0.3 V or more at slow_cold. At slow_cold the latch swing falls by 5 % with it, which the
+transfer bench tolerates. With every other change of this build in place (``signoff sim`` of the transfer bench
+at the four corners, schematic cells around the extracted core with the wiring loads below) the ripple reads
+0.49, 0.56, 0.51 and 0.50 LSB at tt, slow_cold, slow_hot and fast_cold, where it read 1.24 to 1.49 LSB. The row is
+met at tt and missed by up to 0.06 LSB at the others, so it stands in signoff/pending with its best figures.
+Larger resistors would take the latch tails out of saturation at slow_cold.
+
 Overshoot after full-scale steps
 --------------------------------
 
@@ -587,3 +626,109 @@ With the redrawn cells, ``signoff run signoff/core.toml`` passes DRC, LVS and ex
 0.883 Vppd at tt, extracted layout). At tt the linearity bench reads 0.904 Vppd full scale and the slopes bench
 0.59 % slope error (``signoff sim --samples 0``, schematic cells around the extracted core), as before. The bias
 fault now takes ``XRR2_7`` out of its array, and the slopes bench still reads 3.55 % with it at tt.
+
+Wiring loads from the floorplan
+-------------------------------
+
+Once the core was drawn its extraction carried only the wiring inside it, and the lines from the pre-drivers to
+its ports carried nothing (design review, finding 19). The SPICE level above the leaves now carries an estimated
+load on every base line, clock leaf and ladder port. The lengths come from a floorplan of the slices around the
+core, which is 162 um wide. The retiming slices of columns 0 and 1 sit left of the core, each beside the quad of
+its bit, and those of columns 2 and 3 right of it. The carry slices sit at the carry quad's row, and the three
+tap slices beside them. A base line runs from its slice across the quad to the pair's base stub, which for the
+N and P device of column c lies 24 + 30c and 39 + 30c um from the quad's left edge. The clock leaves were
+regrouped to follow the floorplan: k1 serves the left side (8 flops), k2 the right side (8 flops), and k3 the
+carry row (3 carry and 3 tap flops).
+
+The capacitance per micrometre comes from the area, fringe and sidewall values of the kit's Magic extraction
+rules: a 1 um Metal3 line with a neighbour on each side at 1 um gives 0.15 fF/um, a Metal5 line 0.10 fF/um, a
+Metal4 clock pair 0.12 fF/um a line, and a 5 um TopMetal2 line 0.08 fF/um.
+
+=========================================== ====================== ========== ==================
+Net                                         Length (um)            Metal      Load each (fF)
+=========================================== ====================== ========== ==================
+Base lines, columns 0 and 1 (p, n)          44, 59 and 74, 89      Metal3     6.6, 8.9, 11.1, 13.4
+Base lines, columns 2 and 3, carry hold     98, 83 and 68, 53      Metal3     14.7, 12.5, 10.2, 8.0
+Tap base lines, carry row to the tap quad   380                    Metal5     38
+Carry-to-tap links                          20                     Metal3     3
+Tap tails to the tap quad                   30                     Metal3     4.5
+Clock leaves k1 and k2                      360                    Metal4     43
+Clock leaf k3                               290                    Metal4     35
+Clock leaf of the input flops               not floorplanned       Metal4     50 (earlier estimate)
+Ladder ports to the pads                    100                    TopMetal2  8
+=========================================== ====================== ========== ==================
+
+With the loads alone added to the build before the tap ({WIRE_RUN}) the transfer bench converted every code at
+the four corners, and SFDR moved from 44.0, 43.4, 41.2 and 45.8 dBc to {WIRE_SFDR} dBc at tt, slow_cold,
+slow_hot and fast_cold. The ripple moved from 1.24, 1.49, 1.24 and 1.30 LSB to {WIRE_RIPPLE} LSB.
+
+Power budget with the tap
+-------------------------
+
+With every pin at 7 the macro drew 692 mW at tt, and the tap in its plain form (three retiming flops with full
+pre-drivers and the tap tails) would have taken it to about 755 mW, over the 700 mW limit. The table gives each
+block's supply current at tt with every pin and TAP at 7, from the design values of each schematic (2.5 V).
+
+=============================================== ===== ========================================= =========
+Block                                           Count Current each                              Total mA
+=============================================== ===== ========================================= =========
+Clock receiver and its 50 ohm terminations      1     2 mA and 6 mA                             8
+Clock buffers                                   5     6 mA                                      30
+Input flops                                     6     0.6 mA master, 1.0 mA slave, 1.0 mA EF    15.6
+Thermometer gates, tie buffer and muxes         4, 16 1.6 mA, 0.8 mA                            19.2
+Retiming flops                                  19    0.6, 1.0, 1.0 mA and a 3.2 mA pre-driver  110.2
+Tap flops                                       3     0.6, 0.6, 1.0 mA and a 1.6 mA pre-driver  11.4
+Carry hold replica                              1     0.4 mA                                    0.4
+Switch quads                                    5     4 x 3.45 mA                               69
+Tap tails at TAP = 7                            3     1.03 mA                                   3.1
+Bias, tap reference and CML bias line           1                                               10
+Total                                                                                           277
+=============================================== ===== ========================================= =========
+
+The tap bench reads 686 mW at tt with every pin and TAP at 7 (274.5 mA), and the burst bench 679 mW with the tap
+off. The cuts that made room for the tap are these.
+
+- The carry hold spent 5.8 mA on a tie buffer, a follower pair and a full pre-driver to hold one switch off. It
+  is now a replica of the pre-driver's levels, the pre-driver's common-mode and load resistors at an eighth of
+  their width over an eighth of its tail current, with a 1.1 kohm drop in front of its hv NMOS and MIM
+  capacitors on both levels. It saves 5.4 mA.
+- Each master latch of the retiming, tap and input flops drives only its slave's data pair, and now runs at
+  0.6 mA with 470 ohm loads (``cml_latch_light``), which keeps the 0.28 V swing. The tap flops' slaves, which
+  drive only their own follower, use it too. Together they save 12.4 mA.
+- The tap pre-drivers carry 1.6 mA for switches of at most 1.03 mA, half of a main pre-driver, with the same
+  levels. The main pre-drivers keep their 3.2 mA (design review, finding 23).
+
+The recorded cost is the transfer bench at the four corners with the cuts, the wiring loads and the extracted
+core in place (``signoff sim``, 2026-12-20): every code converts at every corner, with latencies of 1.44, 1.50,
+1.56 and 1.36 cycles at tt, slow_cold, slow_hot and fast_cold, where the build before read 1.44, 1.50, 1.55 and
+1.36. The limit of 700 mW is met with 14 mW to spare. The aim of 620 mW is not met. It would need 27 mA more,
+which only the followers, the clock buffers or the main pre-drivers could give, and each of those sets an edge
+that the slow corners need. It stands in signoff/pending.
+
+Pre-emphasis tap
+----------------
+
+The tap reference (``tap_reference``) is a constant leg of the bias: five fixed 25 uA segments, as a column at
+pin code 0, into an hv PMOS mirror of ratio 6 with the columns' cascodes, which feeds 750 uA into 21 Nx=1
+reference instances. That current lies inside the column mirrors' proven range. The reference runs at 35.7 uA a
+stripe, and a weight-1 tail unit is an Nx=4 instance at the same density, so it carries 4/21 of 750 uA, which is
+I_nom/16 by the same ratio that sets a column's tail from its reference. Each tap pair's tail (``tap_tail``) has
+units of weight 1, 2 and 4 built of one, two and four such instances, each with its own rppd and an LV NMOS in its
+emitter leg switched by a TAP bit, and an always-on Nx=1 bleed of about 21 uA. The NMOS is large (40 um) so that
+its on resistance stays near 1 % of the 1.36 kohm leg. The bleed keeps each tap pair and its tail collectors
+biased at TAP = 0 (design review, finding 20).
+
+The tap flops are retiming flops with light latches and the tap pre-driver, and take the carry flops' slave
+outputs at L1 on the carry row's clock leaf. The tap quad's three crossed pairs are drawn into the core under the
+ladders. The tap weight bench reads the tap unit step above the bleed against the mean main unit step at pin
+code 3, and reads 0.40 % at tt (``signoff sim``, extracted core).
+
+The tap unit stays I_nom TAP/16 at every pin code, while LSB_se follows the columns' unit current. With every
+pin at 7 the tap term is therefore 8/12 of its pin-code-3 weight, and the first tap bench run read 14 errors out
+of 14 changed samples against the plan's formula taken at face value (the fitted LSB_se absorbed the 12/8). The
+tap script now takes the run's pin code and weighs the tap term by 8/(5 + P), and the same run reads 0 errors
+with 0.32 LSB_se at worst.
+
+The operating point of the whole macro did not solve with the tap tails on (TAP = 7), where it solved at TAP = 0.
+The fixture now starts the TAP pins at 0, as after reset, and steps them to their code 0.2 ns into the run, long
+before the first sample at 1 ns.

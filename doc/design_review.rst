@@ -176,3 +176,47 @@ Findings on the first build and the plan for the drawn core
      - The transfer bench prints it (``ripple_lsb``), and its cause is in the design notes. Reducing it is beyond
        the specification.
      - ``transfer`` (``ripple_lsb``) in the README and the datasheet.
+   * - 19
+     - Once the core was drawn, the base lines, clock leaves and ladder ports carried no wiring outside it, so the
+       whole-circuit benches ran lighter than any layout.
+     - medium
+     - The SPICE level carries an estimated load on each of them from the floorplan's lengths and the kit's
+       capacitance per micrometre (design notes, wiring loads from the floorplan).
+     - ``transfer`` and ``spectrum`` at every corner with the loads in place, and a run with the loads alone.
+   * - 20
+     - With the tap range set in the reference, TAP = 0 leaves the tap tails and their mirror empty, over the
+       kit's vce_max and VDB_MAX.
+     - high
+     - A constant tap reference inside the columns' proven range, tail units of weight 1, 2 and 4 switched in
+       their emitter legs, and a bleed of about 20 uA on every tap pair.
+     - The static SOA reads of ``linearity``, ``slopes`` and ``model`` at TAP = 0, of ``tap_weights`` at TAP = 0
+       to 7 (own row ``soa_tap_weights``), the transient SOA counts, and the crossed case ff/bcs, 85 C, 2.625 V
+       (design notes, crossed corners).
+   * - 21
+     - Rounding to codes cannot judge the tap burst, because at odd TAP no sample sits on a code and at TAP = 2
+       and 6 the expected levels sit on a threshold.
+     - medium
+     - A tap error is a sample more than one LSB_se from its expected level, with LSB_se and the offset fitted
+       on the repeated-symbol samples, and the tap term weighed by the run's pin code.
+     - The tap script's tests and the own row ``tap_function`` at every corner.
+   * - 22
+     - The tap flop had no input at L1, and a link from the carry quad's flops to tap flops beside the bit-3
+       quad would slow the carry flops' slave nodes threefold.
+     - medium
+     - Every retiming flop has a slave-output port, and the tap flops sit beside the carry flops on their clock
+       leaf with their base lines running to the tap quad.
+     - ``transfer`` at slow_hot and ``tap`` at fast_cold with the carry-to-tap links loaded. The slice's own row
+       is owed by the drawn retiming slice.
+   * - 23
+     - Power taken from the pre-drivers for the tap would undo the fix for the overshoot after full-scale
+       steps.
+     - medium
+     - The main pre-drivers keep 3.2 mA. The carry hold is a level replica, the master latches run at 0.6 mA
+       and the tap pre-drivers at 1.6 mA (design notes, power budget with the tap).
+     - ``transfer`` code errors at slow_cold and slow_hot after the cuts, and the own row ``tap_power`` (every
+       pin and TAP at 7, tt).
+   * - 24
+     - Once one drawn slice serves all 22 flops, a retiming fault inside it reaches only LVS.
+     - medium
+     - The retiming fault moves to the SPICE level above the slice.
+     - Owed by the drawn retiming slice; until then the fault stays in ``spice/retime_flop.sp``.

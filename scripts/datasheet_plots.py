@@ -157,12 +157,12 @@ def tap_run(text):
     return int(code), path
 
 
-def tap_waves(waves_by_tap):
-    """Time in ns and vdiff of each run, both read on one grid, TAP code first."""
+def tap_waves(waves_by_tap, start=0.0):
+    """Time and vdiff of each run from start on, both read on one grid, TAP code first."""
     read = {tap: waves.read_wave(path) for tap, path in waves_by_tap}
     if len(read) != len(waves_by_tap):
         raise InputError("each TAP code may be given once")
-    start = max(time[0] for time, _ in read.values())
+    start = max([start] + [time[0] for time, _ in read.values()])
     stop = min(time[-1] for time, _ in read.values())
     if stop <= start:
         raise InputError("the tap runs do not overlap in time")
@@ -170,8 +170,8 @@ def tap_waves(waves_by_tap):
     return grid, {tap: np.interp(grid, time, vdiff) for tap, (time, vdiff) in sorted(read.items())}
 
 
-def plot_tap(waves_by_tap, output):
-    grid, levels = tap_waves(waves_by_tap)
+def plot_tap(waves_by_tap, output, start=0.0):
+    grid, levels = tap_waves(waves_by_tap, start)
     fig, axes = figure(height=3.0)
     for tap, vdiff in levels.items():
         axes.plot(grid * 1e9, vdiff, linewidth=1.0, label=f"TAP = {tap}")
@@ -200,6 +200,7 @@ def main(argv=None):
     tap = commands.add_parser("tap")
     tap.add_argument("output")
     tap.add_argument("runs", nargs="+", metavar="TAP=WAVE", help="a tap bench's wave and its TAP code")
+    tap.add_argument("--start", type=float, default=0.0, help="first time shown, s")
     sweep = commands.add_parser("sweep")
     sweep.add_argument("output")
     sweep.add_argument("logs", nargs="+")
@@ -213,7 +214,7 @@ def main(argv=None):
         elif args.plot == "spectrum":
             plot_spectrum(args.wave, args.codes, args.start, args.period, args.output)
         elif args.plot == "tap":
-            plot_tap([tap_run(run) for run in args.runs], args.output)
+            plot_tap([tap_run(run) for run in args.runs], args.output, args.start)
         else:
             plot_sweep(args.logs, args.output)
     except InputError as error:

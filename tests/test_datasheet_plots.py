@@ -70,6 +70,8 @@ def test_tap_runs_share_one_grid(tmp_path):
     assert list(levels) == [0, 7]
     assert grid[0] == pytest.approx(0.5e-9) and grid[-1] == pytest.approx(2e-9)
     assert levels[7][0] == pytest.approx(0.05)
+    grid, _ = datasheet_plots.tap_waves([(7, first), (0, second)], start=1e-9)
+    assert grid[0] == pytest.approx(1e-9)
 
 
 @pytest.mark.parametrize("text", ["7", "8=a.txt", "x=a.txt", "7="])

@@ -10,13 +10,19 @@ current I_k, set by a 3-bit pin code P_k to I_nom (5 + P_k)/8, so each quarter o
 All switches feed one R-2R ladder of 25 ohm rsil units on each side, and the output node is back-terminated by the
 50 ohm load alone. With equal currents the macro is an ordinary linear DAC.
 
+A pre-emphasis tap can be turned on as a mode. Three tap flops hold the PAM-4 symbol (D5, D4) one clock longer,
+and a sixth quad of three crossed switch pairs at the output node subtracts a fraction of the previous symbol, set
+by the 3-bit code TAP from 0 (off) to 7, so the output is y[n] = x[n] - c x[n-1] with c up to 16.7 % at pin code 3.
+
 ## Block diagram
 
 ```
  D5..D0 (CML) ─► 6 input flops ─► column encoder ─► 19 retiming flops ─► EF + pre-driver ─► 5 switch quads ─► R-2R ladders ─► OUTP/OUTN
-                  (clocked)       3 gates, 16 muxes    (clocked)          VCC-0.6 / VCC-0.9 V   20 pairs          2R = 50 ohm     50 ohm to VCC
+                  (clocked)       3 gates, 16 muxes    (clocked)  │        VCC-0.6 / VCC-0.9 V   20 pairs          2R = 50 ohm     50 ohm to VCC
+                                                      t1..t3 ─► 3 tap flops ─► EF + light pre-driver ─► tap quad (crossed, at n3) ─┘
  CKP/CKN ─► clock receiver ─► root buffer ─► 4 leaf buffers ──┴──────────────────┘
  IREF ─► bias: master, 4 x 8 segments (pins P0..P3) ─► hv PMOS x6 ─► column references ─► column tails
+                          ├─► tap reference (5 segments) ─► tap tails, units 1, 2, 4 (pins TAP[2:0]) and a bleed
                           └─► CML tail bias (vbn)
 ```
 
@@ -113,6 +119,7 @@ extraction of the core with its own row, core_fullscale. The picture is drawn by
 | CKP, CKN | in | CML, 300 mV per side | 10 GHz, 50 ohm to VCC on chip |
 | IREF | in | about 1.2 V | 200 uA sunk from an external reference |
 | P0..P3[2:0] | in | 1.2 V CMOS | static, I_k = I_nom (5 + P_k)/8, nominal code 3 |
+| TAP[2:0] | in | 1.2 V CMOS | static, tap unit I_nom TAP/16, reset code 0 (tap off) |
 | OUTP, OUTN | out | VCC - 0.05 to VCC - 0.91 V | each into 50 ohm to VCC |
 | SCLK, SDI, CSN, RSTN, SDO | twill_cfg | 1.2 V CMOS | SPI mode 0, 15-bit word loaded on CSN rising (configuration register) |
 
