@@ -4,7 +4,8 @@ twill-ladder datasheet
 twill-ladder is a 6-bit, 10 GSa/s differential current-steering DAC macro on IHP SG13G2, made to drive the
 modulator of a PAM-4 optical transmitter. Its DC transfer is piecewise linear and programmable. Each quarter of
 the code range has its own slope, set by a 3-bit pin code, so the driver can pre-distort a nonlinear modulator.
-With every pin code equal the macro is an ordinary linear 6-bit DAC.
+With every pin code equal the macro is an ordinary linear 6-bit DAC. A pre-emphasis tap, set by a 3-bit code
+TAP, subtracts a fraction of the previous PAM-4 symbol from the output.
 
 Four columns of npn13G2 switch pairs fill from left to right. The two MSBs (D5, D4) select the active column,
 which takes the four LSBs, while the columns to its left are full and those to its right are off. Column k
@@ -15,9 +16,11 @@ carries a unit current I_k = I_nom (5 + P_k)/8 with I_nom = 2.3 mA, so P_k = 3 i
 ::
 
    D5..D0 ─► input flops ─► column encoder ─► 19 retiming flops ─► pre-drivers ─► 5 switch quads ─► R-2R ladders ─► OUTP/OUTN
+                                         t1..t3 ─► 3 tap flops ─► tap pre-drivers ─► tap quad ──────────────┘
    CKP/CKN ─► clock receiver ─► clock tree ─────────┘
    IREF ─► bias ─► column references (P0..P3) ─► column tails
-   SCLK/SDI/CSN/RSTN ─► twill_cfg ─► P0..P3, SDO
+               └─► tap reference ─► tap tails (TAP)
+   SCLK/SDI/CSN/RSTN ─► twill_cfg ─► P0..P3, TAP, SDO
 
 Ports
 -----
@@ -33,8 +36,8 @@ OUTP, OUTN                out       VCC - 0.05 to VCC - 0.91 V     each into 50 
 SCLK, SDI, CSN, RSTN, SDO logic     1.2 V CMOS                     configuration register twill_cfg, SPI mode 0
 ========================= ========= ============================== =====================================================
 
-The current-setting pins P0..P3 are internal and are driven by twill_cfg. After reset every column is at
-P = 3.
+The current-setting pins P0..P3 and the tap code TAP are internal and are driven by twill_cfg. After reset every
+column is at P = 3 and the tap is off (TAP = 0).
 
 Data timing
 -----------
@@ -75,6 +78,27 @@ parameters taken from block runs at the same corner (model bench at tt, CI run o
 
 .. image:: datasheet_transfer.png
 
+Pre-emphasis tap
+----------------
+
+The tap is a one-tap post-cursor on the PAM-4 symbol s = 2 D5 + D4 (0 to 3). Three tap flops hold the symbol's
+thermometer t1..t3 one clock longer than the main switches, and each drives one crossed switch pair at the output
+node. A pair whose delayed t_k is 1 steers its current into the OUTP ladder, the opposite of a main switch. Each
+pair carries I_nom TAP/16 plus a bleed of about 21 uA, so with every pin at P
+
+   V(OUTP) - V(OUTN) = (2 u - U + 8/(5 + P) TAP (3 - 2 s_prev)/2) LSB_se,   LSB_se = I_nom (5 + P)/8 (2R || RL) / 8,
+
+where s_prev is the previous sample's symbol. The tap current does not follow the pin codes, so at pin code 3
+the PAM-4 codes 0, 21, 42 and 63 give y[n] = x[n] - c x[n-1] with c = TAP/42, from 0 to 16.7 % in steps of
+2.4 %, and with every pin at 7 the tap weighs 8/12 of that. The bleed is steered like the tap and adds about
+0.08 LSB_se a pair at TAP = 0.
+
+The plot shows the tap bench's PAM-4 burst, in which every ordered pair of symbols appears, with every pin at 7
+at TAP = 0 and 7 (whole circuit at tt, schematic cells around the extracted core, ``signoff sim`` runs of
+2026-12-20).
+
+.. image:: datasheet_tap.png
+
 Configuration register
 ----------------------
 
@@ -87,7 +111,7 @@ RSTN is asynchronous and active low. It sets every column to P = 3 and TAP to 0 
 shift register, the bit count and SDO.
 
 A 12-bit frame of the earlier word {P3, P2, P1, P0} is a short frame and leaves every pin unchanged. TAP sets
-the pre-emphasis tap, which so far only the real-number model carries.
+the pre-emphasis tap (next section).
 
 ===== ===== =====
 Bits  Field Reset

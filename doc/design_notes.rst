@@ -658,9 +658,15 @@ Clock leaf of the input flops               not floorplanned       Metal4     50
 Ladder ports to the pads                    100                    TopMetal2  8
 =========================================== ====================== ========== ==================
 
-With the loads alone added to the build before the tap ({WIRE_RUN}) the transfer bench converted every code at
-the four corners, and SFDR moved from 44.0, 43.4, 41.2 and 45.8 dBc to {WIRE_SFDR} dBc at tt, slow_cold,
-slow_hot and fast_cold. The ripple moved from 1.24, 1.49, 1.24 and 1.30 LSB to {WIRE_RIPPLE} LSB.
+With the loads and the regrouped leaves alone added to the build before the tap (commit 2e3d35e, ``signoff sim``
+of the transfer and spectrum benches at the four corners, schematic cells around the extracted core, 2026-12-20)
+the transfer bench converted every code at every corner, with latencies of 1.45, 1.51, 1.57 and 1.37 cycles at
+tt, slow_cold, slow_hot and fast_cold. SFDR moved from 44.0, 43.4, 41.2 and 45.8 dBc (CI run of commit 6eb8371)
+to 44.5, 43.8, 41.6 and 45.7 dBc, and the ripple from 1.24, 1.49, 1.24 and 1.30 LSB to 1.17, 1.43, 1.19 and 1.20
+LSB. No row failed. The gain at tt comes with the regrouped leaves, whose lighter loads (43 and 35 fF for 50 fF)
+and fuller groups move the retiming edges. With the tap, the power cuts and the ripple fix added as well, SFDR
+reads 43.9, 43.1, 41.1 and 45.8 dBc (``signoff sim``, same date), so those changes cost up to 0.7 dB at the slow
+corners, still 3 dB above the 38 dBc limit.
 
 Power budget with the tap
 -------------------------
