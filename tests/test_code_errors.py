@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import code_errors  # noqa: E402
+from settling import settled_wave  # noqa: E402
 import waves  # noqa: E402
 
 LAUNCH, PERIOD, LSB = 1e-9, 100e-12, 7.19e-3
@@ -18,20 +19,7 @@ CODES = waves.read_codes(ROOT / "benches" / "transfer.codes")
 def staircase(shown, latency=2.3, tau=5e-12, extra=5, seed=1):
     """Output of an ideal DAC with first-order settling, on an uneven time grid like ngspice's."""
     levels = (2 * np.asarray(shown, float) - 64) * LSB
-    edges = LAUNCH + (np.arange(len(levels)) + latency) * PERIOD
-    steps = np.random.default_rng(seed).uniform(0.5e-12, 1.5e-12, int((edges[-1] + extra * PERIOD) / 1e-12))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-
-    start = np.empty_like(levels)
-    start[0] = levels[0]
-    for n in range(1, len(levels)):
-        start[n] = levels[n - 1] + (start[n - 1] - levels[n - 1]) * np.exp(-PERIOD / tau)
-    index = np.searchsorted(edges, time, side="right") - 1
-    before = index < 0
-    index = np.maximum(index, 0)
-    vdiff = levels[index] + (start[index] - levels[index]) * np.exp(-(time - edges[index]) / tau)
-    vdiff[before] = levels[0]
-    return time, vdiff
+    return settled_wave(levels, LAUNCH, PERIOD, latency, tau, extra, seed)
 
 
 def decode(time, vdiff, codes=CODES):

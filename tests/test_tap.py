@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import tap  # noqa: E402
+from settling import settled_wave  # noqa: E402
 import waves  # noqa: E402
 
 LAUNCH, PERIOD, LSB_SE = 1e-9, 100e-12, 7.19e-3
@@ -25,21 +26,7 @@ def levels(codes, tap_code, shift=1, sign=1, scale=1.0):
 
 def burst(level, latency=1.44, tau=5e-12, lsb=LSB_SE, offset=0.0, extra=3, seed=5):
     """First-order settling through the levels (in LSB_se), on an uneven time grid like ngspice's."""
-    level = lsb * np.asarray(level, float) + offset
-    edges = LAUNCH + (np.arange(len(level)) + latency) * PERIOD
-    steps = np.random.default_rng(seed).uniform(0.5e-12, 1.5e-12, int((edges[-1] + extra * PERIOD) / 1e-12))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-
-    start = np.empty_like(level)
-    start[0] = level[0]
-    for n in range(1, len(level)):
-        start[n] = level[n - 1] + (start[n - 1] - level[n - 1]) * np.exp(-PERIOD / tau)
-    index = np.searchsorted(edges, time, side="right") - 1
-    before = index < 0
-    index = np.maximum(index, 0)
-    vdiff = level[index] + (start[index] - level[index]) * np.exp(-np.maximum(time - edges[index], 0) / tau)
-    vdiff[before] = level[0]
-    return time, vdiff
+    return settled_wave(lsb * np.asarray(level, float) + offset, LAUNCH, PERIOD, latency, tau, extra, seed)
 
 
 def measure(time, vdiff, tap_code=7, codes=CODES, pin=3):
