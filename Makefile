@@ -20,7 +20,7 @@ build/%.spice: cells/%.sch
 # drawn core: kit PCells from KLayout, placed and wired by Magic
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/core.gds build/core.spice
+layout: build/core.gds build/core.spice build/retime_slice.gds build/retime_slice.spice
 
 build/core_devices.gds: layout/devices.py
 	@mkdir -p build
@@ -31,6 +31,19 @@ build/core.gds: layout/core.tcl build/core_devices.gds
 	@test -s $@ || { echo "magic wrote no $@ (build/core.magic.log)"; exit 1; }
 
 build/core.spice: build/switch_quad.spice build/tap_quad.spice build/ladder.spice spice/core.sp
+	cat $^ >$@
+
+# retiming slice, drawn the same way
+build/slice_devices.gds: layout/slice_devices.py
+	@mkdir -p build
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@ >build/slice_devices.log 2>&1
+
+build/retime_slice.gds: layout/slice.tcl build/slice_devices.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/retime_slice.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/retime_slice.magic.log)"; exit 1; }
+
+build/retime_slice.spice: build/cml_latch_light.spice build/cml_latch.spice build/ef_pair.spice build/predriver.spice \
+    spice/retime_slice.sp
 	cat $^ >$@
 
 picture: doc/core_layout.png
