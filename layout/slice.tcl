@@ -26,7 +26,7 @@ proc via {level x1 y1 x2 y2} {
 
 # Every terminal is brought out on a Metal2 stub to its own Metal3 column right of its device,
 # and each column climbs to its net's Metal4 track in the channel above the row.
-set column_pitch 1.3
+set column_pitch 1.0
 set cursor 0.0
 set column 0.0
 set pins {}
@@ -153,13 +153,13 @@ columns_from [expr {$x + 1.6}]
 pin vss $x -7.1 -6.5
 next_device
 
-# Tracks, one a net, bottom to top. vcc and common come first, so that both reach the MIM
-# capacitor at the right end.
-set tracks {vcc vss vbn common ckp ckn dp dn master_track master_hold master_tail mp mn
-    slave_track slave_hold slave_tail slave_sink qp qn ep en follower_sinkp follower_sinkn
-    driver_tail driver_sink sn sp}
-set track_base 13.0
-set track_pitch 1.4
+# Tracks, one a net, bottom to top. The latch and follower nodes take the lowest tracks, so their
+# columns are shortest, and vcc and common sit close enough to both reach the MIM capacitor.
+set tracks {mp mn qp qn ep en master_track master_hold slave_track slave_hold sp sn ckp ckn dp dn
+    master_tail slave_tail driver_tail vcc slave_sink common follower_sinkp follower_sinkn driver_sink
+    vbn vss}
+set track_base 12.0
+set track_pitch 1.0
 set track_y {}
 set index 0
 foreach net $tracks {
@@ -182,11 +182,11 @@ foreach {net x y} $pins {
 
 # MIM capacitor right of the last column: its bottom plate is widened left onto the vcc track,
 # and its top plate left onto a Metal5 island on the common track.
-set cap_x [expr {$cursor + 9.0}]
-set cap_y [expr {$track_base - 5.0}]
-place cmim_driver $cap_x $cap_y
 set vcc_y [dict get $track_y vcc]
 set common_y [dict get $track_y common]
+set cap_x [expr {$cursor + 9.0}]
+set cap_y [expr {$common_y + 2.5 - 35.0}]
+place cmim_driver $cap_x $cap_y
 rect metal5 [expr {$cap_x - 4.0}] [expr {$vcc_y - 1.5}] [expr {$cap_x + 0.5}] [expr {$vcc_y + 2.0}]
 via 4 [expr {$cap_x - 3.5}] [expr {$vcc_y - 0.2}] [expr {$cap_x - 1.5}] [expr {$vcc_y + 0.2}]
 dict set span vcc [list [lindex [dict get $span vcc] 0] [expr {$cap_x - 1.5}]]
@@ -197,17 +197,20 @@ rect via5 [expr {$cap_x - 7.4}] [expr {$common_y - 0.8}] [expr {$cap_x - 5.6}] [
 via 4 [expr {$cap_x - 7.5}] [expr {$common_y - 0.2}] [expr {$cap_x - 5.5}] [expr {$common_y + 0.2}]
 dict set span common [list [lindex [dict get $span common] 0] [expr {$cap_x - 5.5}]]
 
-# Port tracks reach the left edge for their labels
-set ports {dp dn ckp ckn qp qn sp sn vbn vcc vss}
+# The inputs and supplies reach the left edge, where the clock enters. The outputs end at their
+# last column, because every micrometre of their tracks loads the latch and the base lines.
+set inputs {dp dn ckp ckn vbn vcc vss}
 dict for {net extent} $span {
     lassign $extent left right
-    if {$net in $ports} { set left 0.0 }
+    if {$net in $inputs} { set left 0.0 }
     set y [dict get $track_y $net]
     rect metal4 [expr {$left - 0.3}] [expr {$y - 0.3}] [expr {$right + 0.3}] [expr {$y + 0.3}]
 }
-foreach net $ports {
+foreach net {dp dn ckp ckn qp qn sp sn vbn vcc vss} {
+    set left [lindex [dict get $span $net] 0]
+    if {$net in $inputs} { set left 0.0 }
     set y [dict get $track_y $net]
-    box -0.3 [expr {$y - 0.3}] 1.5 [expr {$y + 0.3}]
+    box [expr {$left - 0.3}] [expr {$y - 0.3}] [expr {$left + 1.5}] [expr {$y + 0.3}]
     label $net FreeSans 0.3 0 0 0 c metal4
 }
 
