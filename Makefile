@@ -51,7 +51,8 @@ picture: doc/core_layout.png
 doc/core_layout.png: layout/picture.py build/core.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd input=build/core.gds -rd output=$@
 
-stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc benches/burst_stimulus.inc benches/tap_stimulus.inc
+stimulus: benches/transfer_stimulus.inc benches/spectrum_stimulus.inc benches/burst_stimulus.inc benches/tap_stimulus.inc \
+    benches/slice_stimulus.inc
 
 benches/transfer_stimulus.inc: benches/transfer.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --valid-from 0 --valid-to 60e-12
@@ -64,6 +65,9 @@ benches/tap_stimulus.inc: benches/tap.codes scripts/stimulus.py
 
 benches/spectrum_stimulus.inc: benches/spectrum.codes scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@ --launch 1e-9 --period 100e-12 --samples 150
+
+benches/slice_stimulus.inc: scripts/slice_pattern.py scripts/stimulus.py
+	python3 scripts/slice_pattern.py benches/slice_retime.bits $@ --launch 1e-9 --period 100e-12 --valid-to 60e-12
 
 # the register bench and reset test in Icarus, and twill_cfg through the stock OpenROAD flow
 logic:
