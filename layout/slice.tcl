@@ -167,6 +167,7 @@ foreach net $tracks {
     incr index
 }
 
+# columns up to their tracks
 set span {}
 foreach {net x y} $pins {
     set top [dict get $track_y $net]
