@@ -195,7 +195,8 @@ make flow       # twill_cfg through the stock OpenROAD flow, timed at the slow a
 make check      # the tests: pytest, then signoff run on every configuration in signoff/
 make sfdr-sweep # SFDR at tt for sines in bins 5 to 61 (eight whole-circuit runs, not part of CI)
 make noise      # the output noise estimate from .noise at every corner (not part of CI)
-make plots      # the datasheet's plots from the runs of make check and the two targets above
+make tap-off    # the tap bench at TAP = 0, tt, for the datasheet's tap plot (not part of CI)
+make plots      # the datasheet's plots from the runs of make check and the three targets above
 ```
 
 `.ci/run` installs what it needs and runs `make check`. While designing, one bench at one corner runs with
