@@ -386,12 +386,14 @@ operating point in every run of this build, but the stop names the same clock re
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI,
-with ``signoff sim --samples 0`` on 2026-12-20 (schematic, except ``core_static``, which simulates the
-extracted core). Temperature is 27 C and VCC 2.5 V where the column does not say otherwise. Every row and budget
-holds at the six crossings asked for. A seventh case, fast and hot at the high supply, broke the PDK's hv PMOS
-drain-bulk limit until the column mirror outputs got their cascodes (next section). The table was run before
-them.
+Each block's shortest bench was run once at seven crossings of process, supply and temperature that the
+specification's ranges allow (0 to 85 C, VCC 2.375 to 2.625 V), outside CI. The table is the rerun on the macro
+with the pre-emphasis tap, the light master latches, the carry-hold replica and the ripple fixes, made with
+``signoff sim --samples 0`` on 2026-12-20. Every bench simulates the leaf cells from their schematics, around the
+extracted core wherever the bench holds the core, except ``core_static``, which simulates the extracted core alone.
+Each crossing was added as a corner of a scratch configuration that includes the sign-off one, with the logic
+supply at 1.08, 1.2 and 1.32 V for VCC at 2.375, 2.5 and 2.625 V, as at the sign-off corners. Temperature is 27 C
+and VCC 2.5 V where the column does not say otherwise, and typ RC means typical rsil and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -412,54 +414,54 @@ them.
      - 0, 0.688
      - 0, 0.636
      - 0, 0.908
-   * - burst code errors (0), power mW at pin code 7
-     - 0, 681
-     - 0, 701
-     - 0, 660
-     - 0, 724
-     - 0, 696
-     - 0, 686
-     - 0, 739
+   * - burst code errors (0), power mW, every pin at 7
+     - 0, 668
+     - 0, 687
+     - 0, 647
+     - 0, 710
+     - 0, 683 (at 27.1 C)
+     - 0, 672
+     - 0, 728
    * - full scale Vppd (at least 0.7)
-     - 0.821
-     - 0.975
-     - 0.918
-     - 0.915
+     - 0.816
+     - 0.970
      - 0.913
-     - 0.889
-     - 0.922
+     - 0.910
+     - 0.909
+     - 0.884
+     - 0.917
    * - switch Vce V, pin code 3 (at most 1.5)
-     - 1.359
-     - 1.457
-     - 1.298
-     - 1.492
-     - 1.398
-     - 1.417
-     - 1.309
+     - 1.378
+     - 1.465
+     - 1.312
+     - **1.505**
+     - 1.408
+     - 1.435
+     - 1.319
    * - slope error % (at most 3)
      - 0.82
-     - 0.48
+     - 0.46
      - 0.72
-     - 0.65
-     - 0.51
-     - 0.78
-     - 0.87
+     - 0.64
+     - 0.49
+     - 0.79
+     - 0.86
    * - on-switch Vbc V (at most 0.31), tail Vce V (at least 0.4)
-     - 0.124, 0.860
-     - 0.165, 0.699
-     - 0.194, 0.788
-     - 0.096, 0.795
-     - 0.135, 0.788
-     - 0.118, 0.774
-     - 0.185, 1.026
+     - 0.133, 0.839
+     - 0.179, 0.690
+     - 0.207, 0.773
+     - 0.107, 0.778
+     - 0.146, 0.777
+     - 0.130, 0.753
+     - 0.192, 1.015
    * - static SOA counts, linearity and slopes (0), least margin V
-     - 0, 0, 0.151
-     - 0, 0, 0.125
-     - 0, 0, 0.203
-     - 0, 0, 0.088
-     - 0, 0, 0.172
-     - 0, 0, 0.162
-     - 0, 192, -0.046
+     - 0, 0, 0.199
+     - 0, 0, 0.116
+     - 0, 0, 0.267
+     - 0, 0, 0.071
+     - 0, 0, 0.173
+     - 0, 0, 0.141
+     - 0, 0, 0.141
    * - ``core_static`` full scale Vppd (at least 0.7), extracted
      - 0.803
      - 0.950
@@ -468,14 +470,108 @@ them.
      - 0.894
      - 0.865
      - 0.900
+   * - tap errors (0), power mW, every pin and TAP at 7
+     - 0, 675
+     - 0, 695
+     - 0, 654
+     - 0, 717
+     - 0, 690 (at 27.1 C)
+     - 0, 679
+     - 0, 735
+   * - tap weight error % (at most 3)
+     - 1.27
+     - 0.99
+     - 0.75
+     - 0.45
+     - 0.74
+     - 0.95
+     - 0.56
+   * - tap weight static SOA count (0), least margin V
+     - 0, 0.198
+     - 0, 0.116
+     - 0, 0.267
+     - 0, 0.071
+     - 0, 0.173
+     - 0, 0.141
+     - 0, 0.152
+
+The tap bench runs a PAM-4 burst with every symbol pair at TAP = 7 and every pin at 7. The tap weight bench
+solves TAP = 0 to 7 at pin code 3 and TAP = 7 with every pin at 7, so both TAP = 1 and 7 are read. Every error
+count and every SOA count is 0 wherever a bench ran, the PDK's messages in the transient benches as well as the
+kit's limits at the solved points of the static ones. Full scale, slope error, tap weight error, encoder headroom,
+on-switch Vbc and tail Vce hold at every crossing. The worst tap sample sits 0.86 LSB_se from its level at ff MOS
+with wcs HBT and 0.80 LSB_se at ss/wcs, 0 C and 2.625 V, where an error is more than 1 LSB_se.
+
+One budget is broken, power runs over the typical limit at the high supply, and two runs failed:
+
+* At ss/wcs, 0 C and 2.625 V the off carry switch of column 3 (``xcarry_xq3n`` in the core) has 1.505 V of Vce
+  at code 0 with every pin at 3, over the 1.5 V switch budget. With every pin at 7 it reaches 1.529 V, and with
+  every pin and TAP at 7 the tap switch ``xtap_xq3n`` reaches 1.510 V as well. The PDK's vce_max is 1.6 V, so no
+  SOA count is raised, but this is the least margin of any crossing (0.071 V). The first run of this table, before
+  the tap, read 1.492 V here at pin code 3, and 1.512 V for the off carry switch with every pin at 7.
+* With VCC at 2.625 V the supply power with every pin at 7 is over 700 mW: 710 mW (burst) and 717 mW (tap,
+  TAP = 7) at ss/wcs and 0 C, 728 and 735 mW at ff/bcs and 85 C. The power limit is stated at typical, where the
+  same two benches read 679 and 686 mW (tt, same day).
+* At ss MOS with bcs HBT and typ RC the burst and tap benches did not run. The operating point found no solution
+  (the HBT self-heating limiter received NaN, and gmin and source stepping failed), and the transient's own start
+  then stopped with 'timestep too small'. Both decks ran through at 27.1 C, and the table gives those figures in
+  that column. The static benches ran at 27 C. The burst bench converged at this crossing in the first run of
+  this table, so the operating point of the whole macro has become marginal here.
 
 At ff/bcs, 85 C and 2.625 V every hv PMOS output of the column mirrors reached a drain-bulk voltage of 1.646 V
-at pin code 0, against the PDK's ``VDB_MAX`` of 1.6 V. The case sits at no sign-off corner, which is why no row
-caught it. The cascodes of the next section hold it to 1.459 V.
+at pin code 0 in the first run of this table, against the PDK's ``VDB_MAX`` of 1.6 V. The case sits at no
+sign-off corner, which is why no row caught it. The cascodes of the next section hold it to 1.460 V in this run,
+which is the least margin of the crossing (0.141 V, ``xbias.xp0_1`` on the slopes bench).
 
-Two budgets come close at the crossings without a row to see them. With every pin at 7 the carry switch that is
-off reaches 1.512 V of Vce at ss/wcs, 0 C and 2.625 V (the budget is 1.5 V, the PDK's vce_max 1.6 V), and the
-burst bench draws 724 mW there. The power limit is stated at typical, where the burst bench reads 692 mW.
+An earlier plan set the tap range in the tap reference. A hand estimate for that plan gave empty tap tails with
+their collectors over vce_max at TAP = 0, and tap mirror outputs at 1.68 and 1.61 V of Vdb at TAP = 1 and 2 in
+this case. The range is now set in the tails, and every tap device stays inside the kit's limits at every TAP
+code. The figures below are read from the tap weight bench's solved points at the steps of each TAP code, against
+the same kit limits as its SOA row. The tap reference runs at a constant current, so its mirror's Vdb does not
+move with TAP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff/bcs, 85 C, 2.625 V
+     - TAP = 0, pin code 3
+     - TAP = 1, pin code 3
+     - TAP = 7, pin code 3
+     - TAP = 7, every pin at 7
+   * - tap switch Vce, largest, V (budget 1.5)
+     - 0.952
+     - 1.018
+     - 1.094
+     - 1.331
+   * - tap switch Vbc, largest, V
+     - -0.275
+     - -0.264
+     - -0.200
+     - 0.264
+   * - tap tail collector (``te1`` to ``te3``), V
+     - 1.439
+     - 1.373
+     - 1.297
+     - 1.294 to 1.300
+   * - least Vce of a conducting tail unit or bleed, V
+     - 1.241
+     - 1.175
+     - 1.099
+     - 1.096
+   * - tap reference hv PMOS Vdb, largest, V (``VDB_MAX`` 1.6)
+     - 1.447
+     - 1.447
+     - 1.447
+     - 1.449
+   * - kit limits exceeded, tap devices and whole bench
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The least margin of the whole tap weight bench here is 0.152 V, at the tap reference's first mirror output
+(``xtapref.xpt_1``, Vdb 1.449 V). The tap bench at the same case reads 0 tap errors, 0 SOA messages and 735 mW
+at TAP = 7.
 
 Cascodes on the column mirror outputs
 -------------------------------------
@@ -528,8 +624,8 @@ instances changed every mismatch sample's draw, so the worst of the 20 INL sampl
 
 With the cascodes, the crossed case reads 0 SOA counts on the slopes and linearity benches, an hv PMOS margin
 of 0.141 V, 0.86 % slope error and 1.026 V of least tail Vce (``signoff sim --samples 0``, schematic, 2026-12-20).
-The bias fault still reads 3.55 % on the slopes bench and 3.36 % on the model bench at tt. The burst, encoder
-and core_static benches were not rerun at the crossed case.
+The bias fault still reads 3.55 % on the slopes bench and 3.36 % on the model bench at tt. The crossed-corner
+table above has every bench at this case, rerun after the tap was added.
 
 Model currents read beside the reset code
 -----------------------------------------
