@@ -562,9 +562,9 @@ at pin code 0 in the first run of this table, against the PDK's ``VDB_MAX`` of 1
 sign-off corner, which is why no row caught it. The cascodes of the next section hold it to 1.460 V in this run,
 which is the least margin of the crossing (0.141 V, ``xbias.xp0_1`` on the slopes bench).
 
-An earlier plan set the tap range in the tap reference. A hand estimate for that plan gave empty tap tails with
-their collectors over vce_max at TAP = 0, and tap mirror outputs at 1.68 and 1.61 V of Vdb at TAP = 1 and 2 in
-this case. The range is now set in the tails, and every tap device stays inside the kit's limits at every TAP
+With the tap range set in the tap reference, the design review (finding 20) found empty tap tails with their
+collectors over vce_max at TAP = 0, and tap mirror outputs at 1.68 and 1.61 V of Vdb at TAP = 1 and 2 in this
+case. The range is now set in the tails, and every tap device stays inside the kit's limits at every TAP
 code. The figures below are read from the tap weight bench's solved points at the steps of each TAP code, against
 the same kit limits as its SOA row. The tap reference runs at a constant current, so its mirror's Vdb does not
 move with TAP.
