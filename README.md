@@ -28,75 +28,85 @@ by the 3-bit code TAP from 0 (off) to 7, so the output is y[n] = x[n] - c x[n-1]
 
 ## Results
 
-The figures below come from the CI run of commit 6eb8371 (`.ci/run` on a clean clone, 2026-12-20). Later commits
-change documents, plots and the benches that run outside CI, and merge the static benches' drive decks and
-tidy the register bench without changing any figure. Every transistor row simulates the leaf cells from
-their schematics (netlisted by xschem) around the drawn core, whose switch quads and ladders come from the
-capacitance-only extraction of its layout. The model rows compare the real-number model with those transistors
-at the same corner, and the register rows come from Icarus and the stock OpenROAD flow. The limits are the
-specification's. `signoff run` printed SIGNOFF PASS for both configurations, and writes the full table into
-`build/signoff/twill_ladder/spec/table.md`. The datasheet (`doc/datasheet.rst`) gives the same figures for a
-user of the macro.
+The figures below come from the CI run of commit 1911cef (`.ci/run` on a clean clone, 2026-12-20) unless a row
+says otherwise. Every transistor row simulates the leaf cells from their schematics (netlisted by xschem) around
+the drawn core, whose switch quads, tap quad and ladders come from the capacitance-only extraction of its layout,
+with the estimated wiring loads of the floorplan on the lines between them. The model rows compare the
+real-number model with those transistors at the same corner, and the register rows come from Icarus and the stock
+OpenROAD flow. The limits are the specification's. `signoff run` printed SIGNOFF PASS for the core and SIGNOFF
+OPEN for the macro, whose one failing row, the own ripple row, stands in signoff/pending. The full table is
+written into `build/signoff/twill_ladder/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives the same
+figures for a user of the macro.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
 | function_typ, function | transfer code_errors | 0 | 0 | 0 | 0 | 0 |
-| power | transfer power_mw, every pin at 3 | 630 | | | | at most 700, at tt |
-| sfdr | spectrum sfdr_dbc | 44.0 | 43.4 | 41.2 | 45.8 | at least 38 (stretch 45) |
+| power | transfer power_mw, every pin at 3, TAP = 0 | 617 | | | | at most 700, at tt |
+| sfdr | spectrum sfdr_dbc | 43.9 | 43.1 | 41.1 | 45.8 | at least 38 (stretch 45) |
 | | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | 45.7 | |
-| inl | linearity inl_lsb, worst of 20 samples | 0.29 | 0.25 | 0.32 | 0.29 | at most 0.5 |
-| dnl | linearity dnl_lsb, worst of 20 samples | 0.22 | 0.19 | 0.24 | 0.21 | at most 0.5 |
-| fullscale | linearity fullscale_vppd | 0.904 | 0.912 | 1.004 | 0.807 | at least 0.7 |
-| slopes | slopes slope_error_pct | 0.58 | 0.74 | 1.08 | 0.56 | at most 3 |
+| inl | linearity inl_lsb, worst of 20 samples | 0.24 | 0.22 | 0.25 | 0.24 | at most 0.5 |
+| dnl | linearity dnl_lsb, worst of 20 samples | 0.17 | 0.15 | 0.19 | 0.17 | at most 0.5 |
+| fullscale | linearity fullscale_vppd | 0.900 | 0.908 | 0.999 | 0.804 | at least 0.7 |
+| slopes | slopes slope_error_pct | 0.58 | 0.74 | 1.09 | 0.56 | at most 3 |
 | model_inl | model inl_error_lsb | 0.015 | 0.021 | 0.037 | 0.008 | at most 0.2 |
 | logic_bench | logic failures | 0 | | | | 0 |
 | logic_reset | logic unknown_outputs | 0 | | | | 0 |
 | flow_violations | flow route_violations | 0 | | | | 0 |
-| slack_slow | flow worst_slack_slow_ns | 0.387 | | | | at least 0 |
-| slack_fast | flow worst_slack_fast_ns | 0.134 | | | | at least 0 |
-| model_slopes (own) | model slope_error_pct | 0.43 | 0.47 | 0.62 | 0.47 | at most 3 |
+| slack_slow | flow worst_slack_slow_ns | 0.375 | | | | at least 0 |
+| slack_fast | flow worst_slack_fast_ns | 0.130 | | | | at least 0 |
+| model_slopes (own) | model slope_error_pct | 0.43 | 0.47 | 0.62 | 0.48 | at most 3 |
+| | model tap_error_pct, the model's own tap currents | 0.40 | 0.46 | 1.02 | 0.18 | |
 | burst_function (own) | burst code_errors, every pin at 7 | 0 | | | | 0, at tt |
-| burst_power (own) | burst power_mw, every pin at 7 | 692 | | | | at most 700, at tt |
-| switch_vce (own) | linearity vce_max_switch, V | 1.41 | 1.48 | 1.41 | 1.37 | at most 1.5 |
-| switch_vbc (own) | slopes vbc_on_max, V | 0.13 | 0.11 | 0.27 | 0.10 | at most 0.31 |
-| tail_vce (own) | slopes tail_vce_min, V | 0.78 | 0.56 | 0.63 | 0.97 | at least 0.4 |
+| burst_power (own) | burst power_mw, every pin at 7, TAP = 0 | 679 | | | | at most 700, at tt |
+| tap_function (own) | tap tap_errors, every pin and TAP at 7 | 0 | 0 | 0 | 0 | 0 |
+| | tap tap_worst_lsb, LSB_se | 0.49 | 0.74 | 0.80 | 0.51 | |
+| tap_power (own) | tap power_mw, every pin and TAP at 7 | 686 | | | | at most 700, at tt |
+| tap_weights (own) | tap_weights tap_error_pct | 0.40 | 0.46 | 1.02 | 0.18 | at most 3 |
+| ripple (own) | transfer ripple_lsb at static code 63 | 0.49 | 0.56 | 0.51 | 0.50 | at most 0.5 (open) |
+| switch_vce (own) | linearity vce_max_switch, V | 1.42 | 1.50 | 1.43 | 1.39 | at most 1.5 |
+| switch_vbc (own) | slopes vbc_on_max, V | 0.14 | 0.13 | 0.29 | 0.11 | at most 0.31 |
+| tail_vce (own) | slopes tail_vce_min, V | 0.76 | 0.54 | 0.60 | 0.96 | at least 0.4 |
 | encoder_headroom (own) | encoder tail_drain_min_v, V | | 0.47 | | | at least 0.4, at slow_cold |
 | netlist_bench, netlist_reset (own) | flow netlist_failures, netlist_unknown_outputs | 0, 0 | | | | 0 |
 | soa_* (own) | SOA counts of every bench | 0 | 0 | 0 | 0 | 0 |
-| | transfer ripple_lsb at static code 63 | 1.24 | 1.49 | 1.24 | 1.30 | |
-| | transfer latency_cycles | 1.44 | 1.50 | 1.55 | 1.36 | |
+| | transfer latency_cycles | 1.44 | 1.50 | 1.56 | 1.36 | |
 | core_fullscale | core_static fullscale_vppd, extracted core alone | 0.883 | 0.888 | 0.971 | 0.794 | at least 0.7 |
 
-The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity, slopes and model
-benches read every MOS and HBT terminal voltage at the solved codes against the PDK's limits. The clock-rate
-ripple at a static code has no limit. Its cause is in `doc/design_notes.rst`, as are the crossed corners, which
-were run once outside CI. The largest INL and DNL of the 20 mismatch samples at each corner are shown. They rose
-from 0.21 and 0.18 LSB at worst in the previous build, because the column mirror cascodes added instances and so
-changed every sample's draw. The mean over the 20 samples stayed at 0.12 to 0.13 LSB of INL. SFDR at slow_hot is
-4.5 dB below the schematic's figure, because the extracted ladder nodes settle more slowly (design notes, ladder
-node capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own
-slope row, retime_in_phase on the burst bench, cfg_order on the logic bench, and ladder_short on the core's LVS)
-were all caught in the same run.
-`signoff run signoff/twill_ladder.toml --release`, run once on a clone of the same commit after that CI run
-(2026-12-20, 25 minutes), printed SIGNOFF PASS with 31 of 31 spec items and 4 of 4 faults.
+The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity, slopes, model and
+tap weight benches read every MOS and HBT terminal voltage at the solved points against the PDK's limits, with the
+tap off in all but the tap weight bench. The largest INL and DNL of the 20 mismatch samples at each corner are
+shown. The clock ripple was cut from 1.24 to 1.49 LSB to 0.49 to 0.56 LSB by a resistor between each slave
+latch's and pre-driver's tail and its NMOS, and its own row is still missed by up to 0.06 LSB after three
+recorded attempts (design notes, clock ripple). The largest switch Vce, that of the held column-3 carry switch,
+rose from 1.48 to 1.496 V at slow_cold with the carry hold's replica levels. The tap bench's figure tap_worst_lsb
+is the largest distance of a sample from its expected level, against one LSB_se for an error. The power figures
+with every pin at 3 and 7 and the tap off and on are 617, 679 and 686 mW at tt. SFDR at slow_hot is 4.6 dB below
+the ideal sequence's figure, because the extracted ladder nodes settle more slowly (design notes, ladder node
+capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own slope
+row, retime_in_phase on the burst bench, tap_bypassed on the tap bench at tt, cfg_order on the logic bench, and
+ladder_short on the core's LVS) were all caught in the same run. The crossed corners were run once outside CI
+(design notes, crossed corners), and two of their cases stand in signoff/pending.
 
 ## Run time
 
 Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread on an unshared machine. The times below
-are the wall times of each run in the CI run above, in which eleven ngspice runs shared 8 cores (CI's own and
-three runs of `make sfdr-sweep`), so they are about 1.6 times the unshared figures.
+are the wall times of each run in the CI run above, where CI's runs shared the 8 cores with up to four runs of
+other work (the crossed corners and the retiming slice) for its first 25 minutes. The macro's main phase took
+37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
+54 minutes.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| transfer | 589 s | 661 s | 525 s | 660 s |
-| spectrum | 597 s | 640 s | 529 s | 649 s |
-| burst | 119 s | | | |
-| linearity, nominal run | 67 s | 62 s | 142 s | 81 s |
-| slopes | 51 s | 73 s | 196 s | 67 s |
-| model | 242 s | 303 s | 629 s | 321 s |
-| encoder | | 144 s | | |
-| logic | 1 s | | | |
-| flow | 122 s | | | |
+| transfer | 660 s | 734 s | 511 s | 743 s |
+| spectrum | 512 s | 630 s | 445 s | 624 s |
+| burst | 128 s | | | |
+| tap | 146 s | 161 s | 132 s | 158 s |
+| tap_weights | 24 s | 34 s | 488 s | 25 s |
+| linearity, nominal run | 75 s | 76 s | 93 s | 65 s |
+| slopes | 65 s | 69 s | 105 s | 54 s |
+| model | 189 s | 226 s | 900 s | 206 s |
+| encoder | | 113 s | | |
+| flow | 242 s | | | |
 
 ## Drawn core
 
@@ -109,6 +119,16 @@ extraction of the core with its own row, core_fullscale. The picture is drawn by
 `make picture` and leaves out the supply return metal above Metal4.
 
 ![Drawn core](doc/core_layout.png)
+
+## Retiming slice
+
+One retiming flop (light master latch, slave latch, follower pair and pre-driver) is drawn as the leaf
+retime_slice by `layout/slice.tcl`, in one row of 388 by 46 um with the clock entering at the left end.
+`signoff/slice.toml` runs its DRC, LVS and capacitance-only extraction with its own row, slice_function: the
+extracted slice, clocked at 10 GHz through the clock receiver and one buffer, retimes a 64-bit pattern into one
+switch pair over its tails while its slave port loads a tap latch, and must make no bit error at any corner
+(`benches/slice_retime.sp`). The macro's whole-circuit rows do not use the drawn slice yet and still simulate the
+flops from their schematics (signoff/pending).
 
 ## Ports
 
