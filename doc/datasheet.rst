@@ -74,7 +74,7 @@ gives a fixed offset of -1 LSB_se.
 For example, (P0, P1, P2, P3) = (7, 0, 0, 0) makes the first quarter of the codes 12/5 times as steep as the
 other three, and (0, 7, 3, 5) gives the slopes 5, 12, 8 and 10 eighths from the bottom quarter up. The plot
 shows the static transfer of the transistors at three pin sets and the real-number model's transfer with
-parameters taken from block runs at the same corner (model bench at tt, CI run of commit 6eb8371).
+parameters taken from block runs at the same corner (model bench at tt, CI run of commit 1911cef).
 
 .. image:: datasheet_transfer.png
 
@@ -94,8 +94,8 @@ the PAM-4 codes 0, 21, 42 and 63 give y[n] = x[n] - c x[n-1] with c = TAP/42, fr
 0.08 LSB_se a pair at TAP = 0.
 
 The plot shows the tap bench's PAM-4 burst, in which every ordered pair of symbols appears, with every pin at 7
-at TAP = 0 and 7 (whole circuit at tt, schematic cells around the extracted core, ``signoff sim`` runs of
-2026-12-20).
+at TAP = 0 (``make tap-off``) and TAP = 7 (CI run of commit 1911cef), both at tt with schematic cells around the
+extracted core.
 
 .. image:: datasheet_tap.png
 
@@ -140,12 +140,13 @@ RSTN release        at least 2 ns after and 5 ns before any SCLK or CSN edge
 Results
 -------
 
-Every figure below comes from the CI run of commit 6eb8371 (``.ci/run`` on a clean clone, 2026-12-20) unless its
+Every figure below comes from the CI run of commit 1911cef (``.ci/run`` on a clean clone, 2026-12-20) unless its
 row says otherwise. The whole-circuit and static benches simulate the leaf cells from their schematics around
-the drawn core, whose switch quads and ladders come from the capacitance-only extraction of its layout. The
-model rows compare the real-number model with those transistors at the same corner. The register rows come from
-Icarus on the RTL and from the stock OpenROAD flow. The limits are the specification's. The sign-off command
-printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run --release``).
+the drawn core, whose switch quads, tap quad and ladders come from the capacitance-only extraction of its layout,
+with the floorplan's estimated wiring loads between them. The model rows compare the real-number model with those
+transistors at the same corner. The register rows come from Icarus on the RTL and from the stock OpenROAD flow.
+The limits are the specification's. Every locked row is met, and the sign-off command printed SIGNOFF OPEN for
+that commit because the design's own ripple row (0.5 LSB) is still missed at three corners.
 
 .. list-table::
    :header-rows: 1
@@ -168,51 +169,51 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
      - whole circuit
    * - inl
      - linearity inl_lsb, LSB
-     - 0.29
+     - 0.24
+     - 0.22
      - 0.25
-     - 0.32
-     - 0.29
+     - 0.24
      - at most 0.5
      - static bench
    * - dnl
      - linearity dnl_lsb, LSB
-     - 0.22
+     - 0.17
+     - 0.15
      - 0.19
-     - 0.24
-     - 0.21
+     - 0.17
      - at most 0.5
      - static bench
    * - fullscale
      - linearity fullscale_vppd, Vppd
-     - 0.904
-     - 0.912
-     - 1.004
-     - 0.807
+     - 0.900
+     - 0.908
+     - 0.999
+     - 0.804
      - at least 0.7
      - static bench
    * - slopes
      - slopes slope_error_pct, %
      - 0.58
      - 0.74
-     - 1.08
+     - 1.09
      - 0.56
      - at most 3
      - static bench
    * - sfdr
      - spectrum sfdr_dbc, dBc
-     - 44.0
-     - 43.4
-     - 41.2
+     - 43.9
+     - 43.1
+     - 41.1
      - 45.8
      - at least 38 (stretch 45)
      - whole circuit
    * - power
-     - transfer power_mw, every pin at 3, mW
-     - 630
+     - transfer power_mw, mW
+     - 617
      - 
      - 
      - 
-     - at most 700, tt
+     - at most 700, at tt
      - whole circuit
    * - model_inl
      - model inl_error_lsb, LSB
@@ -221,7 +222,7 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
      - 0.037
      - 0.008
      - at most 0.2
-     - model against transistors
+     - model against static bench
    * - logic_bench
      - logic failures
      - 0
@@ -229,7 +230,7 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
      - 
      - 
      - 0
-     - Icarus, RTL with the model
+     - Icarus, RTL
    * - logic_reset
      - logic unknown_outputs
      - 0
@@ -245,10 +246,10 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
      - 
      - 
      - 0
-     - OpenROAD, routed
+     - OpenROAD
    * - slack_slow
      - flow worst_slack_slow_ns, ns
-     - 0.387
+     - 0.375
      - 
      - 
      - 
@@ -256,7 +257,7 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
      - OpenROAD, slow Liberty
    * - slack_fast
      - flow worst_slack_fast_ns, ns
-     - 0.134
+     - 0.130
      - 
      - 
      - 
@@ -266,10 +267,75 @@ printed SIGNOFF PASS for that commit, in CI and in a release run (``signoff run 
 Every SOA row of the benches reads 0 at every corner it runs at. The INL and DNL rows give the worst of 20
 mismatch samples at each corner.
 
+The tap rows below are the design's own. The tap bench runs a PAM-4 burst with every ordered pair of symbols at
+TAP = 7 with every pin at 7, and an error is a sample more than one LSB_se from its expected level. The tap weight
+bench reads each tap pair's step above its bleed at TAP = 1 to 7 against the mean main unit step at pin code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+     - Source
+   * - tap_function
+     - tap tap_errors, every pin and TAP at 7
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole circuit
+   * - 
+     - tap tap_worst_lsb, LSB_se
+     - 0.49
+     - 0.74
+     - 0.80
+     - 0.51
+     - 
+     - whole circuit
+   * - tap_weights
+     - tap_weights tap_error_pct, %
+     - 0.40
+     - 0.46
+     - 1.02
+     - 0.18
+     - at most 3
+     - static bench
+   * - 
+     - tap_weights bleed_lsb, LSB_se a pair
+     - 0.076
+     - 0.076
+     - 0.078
+     - 0.076
+     - 
+     - static bench
+   * - 
+     - model tap_error_pct, %
+     - 0.40
+     - 0.46
+     - 1.02
+     - 0.18
+     - 
+     - model's own tap currents
+   * - tap_power
+     - tap power_mw, every pin and TAP at 7, mW
+     - 686
+     - 
+     - 
+     - 
+     - at most 700, at tt
+     - whole circuit
+
 Power, ripple, noise and area
 -----------------------------
 
-The noise rows come from ``make noise`` on the same build (2026-12-20) and the others from the CI run.
+The noise rows come from ``make noise`` on the build before the tap (commit 6eb8371, 2026-12-20), which has not
+been rerun on this build, and the others from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -280,28 +346,34 @@ The noise rows come from ``make noise`` on the same build (2026-12-20) and the o
      - slow_hot
      - fast_cold
      - Source
-   * - Supply power, every pin at 3, mW
-     - 630
+   * - Supply power, every pin at 3, TAP = 0, mW
+     - 617
      - 
      - 
      - 
      - transfer bench, CI run
-   * - Supply power, every pin at 7, mW
-     - 692
+   * - Supply power, every pin at 7, TAP = 0, mW
+     - 679
      - 
      - 
      - 
      - burst bench, CI run
+   * - Supply power, every pin at 7, TAP = 7, mW
+     - 686
+     - 
+     - 
+     - 
+     - tap bench, CI run
    * - Clock ripple at static code 63, LSB
-     - 1.24
-     - 1.49
-     - 1.24
-     - 1.30
+     - 0.49
+     - 0.56
+     - 0.51
+     - 0.50
      - transfer bench, CI run
    * - Latency from the capturing crossing, clock cycles
      - 1.44
      - 1.50
-     - 1.55
+     - 1.56
      - 1.36
      - transfer bench, CI run
    * - Output noise density at 1 GHz, nV/sqrt(Hz), differential
@@ -309,41 +381,49 @@ The noise rows come from ``make noise`` on the same build (2026-12-20) and the o
      - 1.16
      - 1.39
      - 1.24
-     - make noise, estimate
+     - make noise, estimate, build of 6eb8371
    * - Output noise density at 5 GHz, nV/sqrt(Hz), differential
      - 1.04
      - 1.01
      - 1.22
      - 0.94
-     - make noise, estimate
+     - make noise, estimate, build of 6eb8371
    * - Output noise, 1 MHz to 5 GHz, uV rms, differential
      - 91
      - 86
      - 103
      - 84
-     - make noise, estimate
+     - make noise, estimate, build of 6eb8371
    * - Model slope error of its own parameters, %
      - 0.43
      - 0.47
      - 0.62
-     - 0.47
+     - 0.48
      - model bench, CI run
    * - Core area, um²
-     - 94,449
+     - 95,828
      - 
      - 
      - 
      - drawn core
+   * - Retiming slice area, um²
+     - 17,736
+     - 
+     - 
+     - 
+     - drawn slice
 
 The clock-rate ripple is the peak-to-peak movement of the differential output at a static full-scale code, in
 LSB of the differential output. It comes from the retiming latches, which hand their tail current between their
-track and hold pairs at every clock edge. It aliases to DC in the SFDR measurement, so it appears as a clock spur
-at about -35 dBc of full scale on the modulator's drive.
+track and hold pairs at every clock edge, and from the pre-drivers' tails. A resistor between each of those tails
+and its current source cut it to about 0.5 LSB. It aliases to DC in the SFDR measurement, so it appears as a
+clock spur at about -42 dBc of full scale on the modulator's drive.
 
 The noise figures are an estimate. ngspice has no periodic noise analysis, so ``benches/noise.sp`` runs
 ``.noise`` on the bias, pre-drivers, core and loads at the static code 32 with every pin at 3, with the loads'
 own noise left out. One rsil and one rppd resistor in parallel (``benches/resistor_noise.sp``) read 1.012 to
-1.014 times the noise of 4kTR at 1 MHz at every corner, so the poly resistors do make noise in these runs. The clocked latches and the switching are not in the estimate.
+1.014 times the noise of 4kTR at 1 MHz at every corner, so the poly resistors do make noise in these runs. The
+clocked latches and the switching are not in the estimate.
 
 Linearity and spectrum
 ----------------------
@@ -361,7 +441,7 @@ leaves out:
 
 .. image:: datasheet_spectrum.png
 
-SFDR against output frequency at tt, for sines in bins 5 to 61 (``make sfdr-sweep`` on the same build, 2026-12-20, schematic cells around the extracted core). The dashed line
+SFDR against output frequency at tt, for sines in bins 5 to 61 (``make sfdr-sweep`` on the build before the tap, commit 6eb8371, 2026-12-20, schematic cells around the extracted core; not rerun on this build, where bin 29 reads 43.9 dBc). The dashed line
 is the same measurement of the ideal held 6-bit sequence, which bounds what any 6-bit converter reaches here:
 
 .. image:: datasheet_sfdr_sweep.png
@@ -409,19 +489,26 @@ is the same measurement of the ideal held 6-bit sequence, which bounds what any 
 Layout
 ------
 
-The drawn core holds the five switch quads and both ladders and is 94,449 um². The ladders sit at the top,
-mirrored about the centre, and the quads below them, bit 3 nearest the output. The bias, encoder, flops and
-pre-drivers are schematic in this build and have no layout.
+The drawn core holds the five switch quads, the tap quad and both ladders and is 95,828 um². The ladders sit at
+the top, mirrored about the centre, the tap quad's row under them and the switch quads below it, bit 3 nearest
+the output. The retiming slice (one retiming flop with its follower pair and pre-driver) is drawn and signed off
+alone (17,736 um²), but the macro's rows still simulate the flops from their schematics. The bias, encoder, other
+flops and pre-drivers have no layout in this build.
 
 .. image:: core_layout.png
 
 Limitations
 -----------
 
-- The SFDR stretch goal of 45 dBc is missed at tt, slow_cold and slow_hot (41.2 to 44.0 dBc), and at bins 29, 45, 53 and 61 of the sweep at tt.
+- The SFDR stretch goal of 45 dBc is missed at tt, slow_cold and slow_hot (41.1 to 43.9 dBc), and was missed at
+  bins 29, 45, 53 and 61 of the sweep at tt on the build before the tap.
+- The clock ripple at a static code is 0.49 to 0.56 LSB against the design's own aim of 0.5 LSB.
 - The wiring of the drawn core stays above the plan's 25 mohm on the ladder nodes, the supply heads and the tail
   emitter joints. The simulated effect is at most 0.005 LSB of INL and 0.24 % of full scale.
-- At ss/wcs, 0 C and 2.625 V with every pin at 7, the off carry switch reaches 1.512 V of Vce (PDK limit 1.6 V) and
-  the macro draws 724 mW. The power limit is stated at typical.
+- At ss/wcs, 0 C and 2.625 V the held column-3 carry switch reaches 1.505 V of Vce at pin code 3 and 1.529 V with
+  every pin at 7 (PDK limit 1.6 V, design budget 1.5 V), and the macro draws 717 mW with every pin and TAP at 7.
+  At ff/bcs, 85 C and 2.625 V it draws 735 mW. The power limit is stated at typical.
+- At ss MOS with bcs HBT and typical RC at 27 C, the whole macro's operating point did not solve in the burst and
+  tap benches, which ran at 27.1 C.
 - The clock receiver's transient operating point is sensitive. Every run of this build solved it, but a changed
   clock receiver should be checked at every corner.
