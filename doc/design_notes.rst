@@ -834,3 +834,21 @@ with 0.32 LSB_se at worst.
 The operating point of the whole macro did not solve with the tap tails on (TAP = 7), where it solved at TAP = 0.
 The fixture now starts the TAP pins at 0, as after reset, and steps them to their code 0.2 ns into the run, long
 before the first sample at 1 ns.
+
+Retiming slice drawn alone
+--------------------------
+
+The retiming flop (light master latch, slave latch, follower pair and pre-driver) is drawn as one leaf,
+retime_slice, by ``layout/slice.tcl`` from the kit's PCells written by ``layout/slice_devices.py``. The blocks
+sit in one row with the clock pair at the left end, each pair's two devices side by side in the same
+orientation, every terminal on a Metal2 stub to its own Metal3 column and every net on one Metal4 track. An hv
+NMOS that the schematic writes as m copies is drawn as one device with that many fingers, which LVS merges.
+``signoff run signoff/slice.toml`` passed DRC, LVS and extraction, and the slice bench read 0 bit errors at all
+four corners with latencies of 41.3, 46.2, 50.2 and 34.7 ps at tt, slow_cold, slow_hot and fast_cold (extracted
+slice, 2026-12-20).
+
+The slice is 388 by 46 um (17,736 um²), too long to sit 22 times beside the quads as the floorplan of the wiring
+loads places them, and its extraction carries 25 to 29 fF on the latch outputs, 24 to 27 fF on the internal
+clock, 21 fF on the follower outputs and 13 fF on the base outputs, about 9 fF of it between the adjacent mp and
+mn tracks. A denser slice is needed before the whole-circuit rows take its extraction in place of the schematic
+flop. Its supply tracks are 0.6 um wide, and neither its wire resistance nor its current density was checked.

@@ -205,8 +205,8 @@ Findings on the first build and the plan for the drawn core
      - medium
      - Every retiming flop has a slave-output port, and the tap flops sit beside the carry flops on their clock
        leaf with their base lines running to the tap quad.
-     - ``transfer`` at slow_hot and ``tap`` at fast_cold with the carry-to-tap links loaded. The slice's own row
-       is owed by the drawn retiming slice.
+     - ``transfer`` at slow_hot and ``tap`` at fast_cold with the carry-to-tap links loaded, and the slice's own
+       row ``slice_function`` with its slave port loaded by a tap latch (``signoff/slice.toml``).
    * - 23
      - Power taken from the pre-drivers for the tap would undo the fix for the overshoot after full-scale
        steps.
