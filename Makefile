@@ -89,10 +89,12 @@ check: netlists layout test signoff
 clean:
 	rm -rf build
 
-# recorded runs outside CI, at tt: SFDR against output frequency, and output noise
+# recorded runs outside CI: SFDR against output frequency (at tt, or at SWEEP_CORNER), and output noise
 SWEEP_BINS := 5 13 21 29 37 45 53 61
 SWEEP := build/sfdr_sweep
-sfdr-sweep: $(SWEEP_BINS:%=$(SWEEP)/bin%/sfdr.log)
+SWEEP_CORNER ?= tt
+SWEEP_LOG := $(if $(filter tt,$(SWEEP_CORNER)),sfdr.log,sfdr_$(SWEEP_CORNER).log)
+sfdr-sweep: $(SWEEP_BINS:%=$(SWEEP)/bin%/$(SWEEP_LOG))
 
 $(SWEEP)/bin%/spectrum.codes: scripts/patterns.py
 	@mkdir -p $(@D)
@@ -106,8 +108,10 @@ $(SWEEP)/bin%/spectrum.sp: benches/spectrum.sp
 	@mkdir -p $(@D)
 	sed 's|^\.include fixture\.inc|.include $(CURDIR)/benches/fixture.inc|' $< >$@
 
-$(SWEEP)/bin%/sfdr.log: $(SWEEP)/bin%/spectrum.sp $(SWEEP)/bin%/spectrum_stimulus.inc
-	signoff sim benches/records.toml spectrum_bin$* --corner tt --samples 0 >$@.part
+# each run has its own output folder, so the bins can run side by side (make -j)
+$(SWEEP)/bin%/$(SWEEP_LOG): $(SWEEP)/bin%/spectrum.sp $(SWEEP)/bin%/spectrum_stimulus.inc
+	signoff sim benches/records.toml spectrum_bin$* --corner $(SWEEP_CORNER) --samples 0 \
+	    --out $(SWEEP)/bin$*/run_$(SWEEP_CORNER) >$@.part
 	mv $@.part $@
 
 # the tap bench at TAP = 0, for the datasheet's plot beside CI's run at TAP = 7

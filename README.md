@@ -213,7 +213,7 @@ make picture    # redraw doc/core_layout.png from build/core.gds
 make logic      # the register bench and reset test in Icarus
 make flow       # twill_cfg through the stock OpenROAD flow, timed at the slow and fast corners
 make check      # the tests: pytest, then signoff run on every configuration in signoff/
-make sfdr-sweep # SFDR at tt for sines in bins 5 to 61 (eight whole-circuit runs, not part of CI)
+make sfdr-sweep # SFDR at tt for sines in bins 5 to 61 (eight whole-circuit runs, not part of CI); SWEEP_CORNER=slow_hot for slow_hot
 make noise      # the output noise estimate from .noise at every corner (not part of CI)
 make tap-off    # the tap bench at TAP = 0, tt, for the datasheet's tap plot (not part of CI)
 make plots      # the datasheet's plots from the runs of make check and the three targets above
