@@ -442,7 +442,10 @@ leaves out:
 .. image:: datasheet_spectrum.png
 
 SFDR against output frequency at tt, for sines in bins 5 to 61 (``make sfdr-sweep`` on the build before the tap, commit 6eb8371, 2026-12-20, schematic cells around the extracted core; not rerun on this build, where bin 29 reads 43.9 dBc). The dashed line
-is the same measurement of the ideal held 6-bit sequence, which bounds what any 6-bit converter reaches here:
+is the same measurement of the ideal held 6-bit sequence, which bounds what any 6-bit converter reaches here.
+The table's last column is the same sweep at slow_hot on this build (``make sfdr-sweep SWEEP_CORNER=slow_hot``,
+2026-12-20). It reads 39.4 to 46.8 dBc there, lowest at bin 53, and the cause of the loss at each bin has not
+been traced:
 
 .. image:: datasheet_sfdr_sweep.png
 
@@ -451,40 +454,49 @@ is the same measurement of the ideal held 6-bit sequence, which bounds what any 
 
    * - Bin
      - Frequency, GHz
-     - SFDR, dBc
+     - SFDR at tt, build before the tap, dBc
      - Ideal held sequence, dBc
+     - SFDR at slow_hot, this build, dBc
    * - 5
      - 0.39
      - 45.1
      - 47.1
+     - 42.3
    * - 13
      - 1.02
+     - 46.8
      - 46.8
      - 46.8
    * - 21
      - 1.64
      - 47.8
      - 47.8
+     - 44.4
    * - 29
      - 2.27
      - 44.0
      - 45.7
+     - 41.1
    * - 37
      - 2.89
      - 47.2
      - 47.8
+     - 45.4
    * - 45
      - 3.52
      - 44.3
      - 44.6
+     - 43.4
    * - 53
      - 4.14
      - 42.3
      - 46.2
+     - 39.4
    * - 61
      - 4.77
      - 43.2
      - 43.2
+     - 42.0
 
 Layout
 ------
