@@ -852,3 +852,13 @@ loads places them, and its extraction carries 25 to 29 fF on the latch outputs, 
 clock, 21 fF on the follower outputs and 13 fF on the base outputs, about 9 fF of it between the adjacent mp and
 mn tracks. A denser slice is needed before the whole-circuit rows take its extraction in place of the schematic
 flop. Its supply tracks are 0.6 um wide, and neither its wire resistance nor its current density was checked.
+
+SFDR across the band at slow_hot
+--------------------------------
+
+The SFDR sweep over bins 5 to 61 had been run at tt only. Run once at slow_hot on this build (``make sfdr-sweep
+SWEEP_CORNER=slow_hot``, 2026-12-20, schematic cells around the extracted core), it reads 42.3, 46.8, 44.4, 41.1,
+45.4, 43.4, 39.4 and 42.0 dBc at bins 5, 13, 21, 29, 37, 45, 53 and 61, against 47.1, 46.8, 47.8, 45.7, 47.8,
+44.6, 46.2 and 43.2 dBc for the ideal held sequence. Every bin stays above the 38 dBc limit, which is stated at
+bin 29 only. The losses at bins 5 and 53 (4.8 and 6.8 dB below the ideal sequence) are the largest, and their spurs
+have not been traced yet, so no attempt at the 45 dBc stretch has been made on this build.
