@@ -34,9 +34,10 @@ the drawn core, whose switch quads, tap quad and ladders come from the capacitan
 with the estimated wiring loads of the floorplan on the lines between them. The model rows compare the
 real-number model with those transistors at the same corner, and the register rows come from Icarus and the stock
 OpenROAD flow. The limits are the specification's. `signoff run` printed SIGNOFF PASS for the core and SIGNOFF
-OPEN for the macro, whose one failing row, the own ripple row, stands in signoff/pending. The full table is
-written into `build/signoff/twill_ladder/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives the same
-figures for a user of the macro.
+OPEN for the macro, whose one failing row, the own ripple row, stands in signoff/pending. The CI run of commit
+94e71ec, which adds the retiming slice's configuration, printed the same macro table to the last digit and
+SIGNOFF PASS for the slice. The full table is written into `build/signoff/twill_ladder/spec/table.md`, and the
+datasheet (`doc/datasheet.rst`) gives the same figures for a user of the macro.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -93,7 +94,7 @@ Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread on an 
 are the wall times of each run in the CI run above, where CI's runs shared the 8 cores with up to four runs of
 other work (the crossed corners and the retiming slice) for its first 25 minutes. The macro's main phase took
 37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
-54 minutes.
+54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -127,8 +128,9 @@ retime_slice by `layout/slice.tcl`, in one row of 388 by 46 um with the clock en
 `signoff/slice.toml` runs its DRC, LVS and capacitance-only extraction with its own row, slice_function: the
 extracted slice, clocked at 10 GHz through the clock receiver and one buffer, retimes a 64-bit pattern into one
 switch pair over its tails while its slave port loads a tap latch, and must make no bit error at any corner
-(`benches/slice_retime.sp`). The macro's whole-circuit rows do not use the drawn slice yet and still simulate the
-flops from their schematics (signoff/pending).
+(`benches/slice_retime.sp`). In the CI run of 94e71ec it made none, with latencies of 41.3, 46.2, 50.2 and 34.7 ps
+at tt, slow_cold, slow_hot and fast_cold (extracted slice). The macro's whole-circuit rows do not use the drawn
+slice yet and still simulate the flops from their schematics (signoff/pending).
 
 ## Ports
 
