@@ -845,7 +845,7 @@ orientation, every terminal on a Metal2 stub to its own Metal3 column and every 
 NMOS that the schematic writes as m copies is drawn as one device with that many fingers, which LVS merges.
 ``signoff run signoff/slice.toml`` passed DRC, LVS and extraction, and the slice bench read 0 bit errors at all
 four corners with latencies of 41.3, 46.2, 50.2 and 34.7 ps at tt, slow_cold, slow_hot and fast_cold (extracted
-slice, 2026-12-20).
+slice, 2026-12-20, and the same in the CI run of commit 94e71ec).
 
 The slice is 388 by 46 um (17,736 um²), too long to sit 22 times beside the quads as the floorplan of the wiring
 loads places them, and its extraction carries 25 to 29 fF on the latch outputs, 24 to 27 fF on the internal
