@@ -22,11 +22,12 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/core.gds build/core.spice build/retime_slice.gds build/retime_slice.spice
 
-build/core_devices.gds: layout/devices.py
+build/%_devices.gds: layout/devices.py
 	@mkdir -p build
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@ >build/core_devices.log 2>&1
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd block=$* -rd output=$@ >build/$*_devices.log 2>&1
+	@test -s $@ || { echo "klayout wrote no $@ (build/$*_devices.log)"; exit 1; }
 
-build/core.gds: layout/core.tcl build/core_devices.gds
+build/core.gds: layout/core.tcl layout/common.tcl build/core_devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/core.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/core.magic.log)"; exit 1; }
 
@@ -34,11 +35,7 @@ build/core.spice: build/switch_quad.spice build/tap_quad.spice build/ladder.spic
 	cat $^ >$@
 
 # retiming slice, drawn the same way
-build/slice_devices.gds: layout/slice_devices.py
-	@mkdir -p build
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@ >build/slice_devices.log 2>&1
-
-build/retime_slice.gds: layout/slice.tcl build/slice_devices.gds
+build/retime_slice.gds: layout/slice.tcl layout/common.tcl build/slice_devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/retime_slice.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/retime_slice.magic.log)"; exit 1; }
 

@@ -839,7 +839,7 @@ Retiming slice drawn alone
 --------------------------
 
 The retiming flop (light master latch, slave latch, follower pair and pre-driver) is drawn as one leaf,
-retime_slice, by ``layout/slice.tcl`` from the kit's PCells written by ``layout/slice_devices.py``. The blocks
+retime_slice, by ``layout/slice.tcl`` from the kit's PCells written by ``layout/devices.py``. The blocks
 sit in one row with the clock pair at the left end, each pair's two devices side by side in the same
 orientation, every terminal on a Metal2 stub to its own Metal3 column and every net on one Metal4 track. An hv
 NMOS that the schematic writes as m copies is drawn as one device with that many fingers, which LVS merges.

@@ -7,28 +7,11 @@ gds rescale false
 gds read build/core_devices.gds
 load core -silent
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
+source layout/common.tcl
 
 proc port_label {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name FreeSans 0.5 0 0 0 c $layer
-}
-
-# Vias get 0.1 um of metal all round, so every cut at the array's edge meets the endcap rules
-proc via {level x1 y1 x2 y2} {
-    set lower [expr {$level == 1 ? "metal1" : "metal$level"}]
-    set upper metal[expr {$level + 1}]
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    rect via$level $x1 $y1 $x2 $y2
 }
 
 # via farm from metal1 up to metal N over one box

@@ -6,23 +6,7 @@ gds rescale false
 gds read build/slice_devices.gds
 load retime_slice -silent
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
-
-proc via {level x1 y1 x2 y2} {
-    set lower [expr {$level == 1 ? "metal1" : "metal$level"}]
-    set upper metal[expr {$level + 1}]
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    rect via$level $x1 $y1 $x2 $y2
-}
+source layout/common.tcl
 
 # Every terminal is brought out on a Metal2 stub to its own Metal3 column right of its device,
 # and each column climbs to its net's Metal4 track in the channel above the row.

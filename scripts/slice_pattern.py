@@ -6,7 +6,6 @@ from pathlib import Path
 import stimulus
 
 BITS = 64
-SWING = stimulus.SWING
 
 
 def prbs7(length, seed=0x7F):
@@ -43,10 +42,7 @@ def excerpt():
 
 
 def sources(bits, launch, period, edge, valid):
-    ramp = edge / 0.8
-    timeline = stimulus.segments(bits, launch, period, valid)
-    return [f"vdp_swing dp_src dp_dc {stimulus.pwl(stimulus.points(timeline, ramp, -SWING, 0.0))}",
-            f"vdn_swing dn_src dn_dc {stimulus.pwl(stimulus.points(timeline, ramp, 0.0, -SWING))}"]
+    return stimulus.pin_sources("d", bits, launch, period, edge / 0.8, valid)
 
 
 def main():

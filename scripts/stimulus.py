@@ -45,10 +45,15 @@ def stimulus(codes, launch, period, edge, samples, valid, source):
              f"* each code valid from {valid[0] * 1e12:g} ps to {valid[1] * 1e12:g} ps of its period",
              "* swing sources sit on top of vdd, the bench adds the 100 ohm source resistors"]
     for bit in reversed(range(6)):
-        runs = segments([(code >> bit) & 1 for code in codes], launch, period, valid)
-        lines.append(f"vd{bit}p_swing d{bit}p_src d{bit}p_dc {pwl(points(runs, ramp, -SWING, 0.0))}")
-        lines.append(f"vd{bit}n_swing d{bit}n_src d{bit}n_dc {pwl(points(runs, ramp, 0.0, -SWING))}")
+        lines += pin_sources(f"d{bit}", [(code >> bit) & 1 for code in codes], launch, period, ramp, valid)
     return "\n".join(lines) + "\n"
+
+
+def pin_sources(pin, bits, launch, period, ramp, valid):
+    """Swing sources of one CML pin pair, each bit valid inside its window and its complement outside."""
+    runs = segments(bits, launch, period, valid)
+    return [f"v{pin}p_swing {pin}p_src {pin}p_dc {pwl(points(runs, ramp, -SWING, 0.0))}",
+            f"v{pin}n_swing {pin}n_src {pin}n_dc {pwl(points(runs, ramp, 0.0, -SWING))}"]
 
 
 def main():
