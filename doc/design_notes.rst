@@ -788,7 +788,7 @@ Total                                                                           
 =============================================== ===== ========================================= =========
 
 The tap bench reads 686 mW at tt with every pin and TAP at 7 (274.5 mA), and the burst bench 679 mW with the tap
-off. The cuts that made room for the tap are these.
+off (CI run of commit 1911cef, schematic cells around the extracted core). The cuts that made room for the tap are these.
 
 - The carry hold spent 5.8 mA on a tie buffer, a follower pair and a full pre-driver to hold one switch off. It
   is now a replica of the pre-driver's levels, the pre-driver's common-mode and load resistors at an eighth of
@@ -816,8 +816,9 @@ reference instances. That current lies inside the column mirrors' proven range. 
 stripe, and a weight-1 tail unit is an Nx=4 instance at the same density, so it carries 4/21 of 750 uA, which is
 I_nom/16 by the same ratio that sets a column's tail from its reference. Each tap pair's tail (``tap_tail``) has
 units of weight 1, 2 and 4 built of one, two and four such instances, each with its own rppd and an LV NMOS in its
-emitter leg switched by a TAP bit, and an always-on Nx=1 bleed of about 21 uA. The NMOS is large (40 um) so that
-its on resistance stays near 1 % of the 1.36 kohm leg. The bleed keeps each tap pair and its tail collectors
+emitter leg switched by a TAP bit, and an always-on Nx=1 bleed of about 21 uA. The NMOS is large (40 um), so that
+its on resistance, estimated from its size, stays near 1 % of the 1.36 kohm leg. The weights are read by
+simulation in any case. The bleed keeps each tap pair and its tail collectors
 biased at TAP = 0 (design review, finding 20).
 
 The tap flops are retiming flops with light latches and the tap pre-driver, and take the carry flops' slave
