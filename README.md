@@ -94,7 +94,9 @@ Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread on an 
 are the wall times of each run in the CI run above, where CI's runs shared the 8 cores with up to four runs of
 other work (the crossed corners and the retiming slice) for its first 25 minutes. The macro's main phase took
 37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
-54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes.
+54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes, and the
+CI run of cdb98ca, alone on the machine, 41 minutes (the macro's main phase 24 minutes, its faults 14 minutes),
+with the same figures.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
