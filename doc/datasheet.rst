@@ -91,7 +91,7 @@ pair carries I_nom TAP/16 plus a bleed of about 21 uA, so with every pin at P
 where s_prev is the previous sample's symbol. The tap current does not follow the pin codes, so at pin code 3
 the PAM-4 codes 0, 21, 42 and 63 give y[n] = x[n] - c x[n-1] with c = TAP/42, from 0 to 16.7 % in steps of
 2.4 %, and with every pin at 7 the tap weighs 8/12 of that. The bleed is steered like the tap and adds about
-0.08 LSB_se a pair at TAP = 0.
+0.08 LSB_se a pair at TAP = 0 (tap weight bench, CI run of commit 1911cef).
 
 The plot shows the tap bench's PAM-4 burst, in which every ordered pair of symbols appears, with every pin at 7
 at TAP = 0 (``make tap-off``) and TAP = 7 (CI run of commit 1911cef), both at tt with schematic cells around the

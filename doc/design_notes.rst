@@ -793,7 +793,10 @@ off (CI run of commit 1911cef, schematic cells around the extracted core). The c
 - The carry hold spent 5.8 mA on a tie buffer, a follower pair and a full pre-driver to hold one switch off. It
   is now a replica of the pre-driver's levels, the pre-driver's common-mode and load resistors at an eighth of
   their width over an eighth of its tail current, with a 1.1 kohm drop in front of its hv NMOS and MIM
-  capacitors on both levels. It saves 5.4 mA.
+  capacitors on both levels. It saves 5.4 mA. The base current of the pair's on device now drops across the
+  replica's 1.44 kohm instead of the pre-driver's 180 ohm, so the pair's emitter sits a few millivolts lower,
+  and the largest switch Vce, that of the held-off carry switch, rose from 1.48 to 1.496 V at slow_cold
+  against the 1.5 V row (linearity bench, CI runs of commits 6eb8371 and 1911cef).
 - Each master latch of the retiming, tap and input flops drives only its slave's data pair, and now runs at
   0.6 mA with 470 ohm loads (``cml_latch_light``), which keeps the 0.28 V swing. The tap flops' slaves, which
   drive only their own follower, use it too. Together they save 12.4 mA.
@@ -824,11 +827,12 @@ biased at TAP = 0 (design review, finding 20).
 The tap flops are retiming flops with light latches and the tap pre-driver, and take the carry flops' slave
 outputs at L1 on the carry row's clock leaf. The tap quad's three crossed pairs are drawn into the core under the
 ladders. The tap weight bench reads the tap unit step above the bleed against the mean main unit step at pin
-code 3, and reads 0.40 % at tt (``signoff sim``, extracted core).
+code 3, and reads 0.40 % at tt (``signoff sim`` of 2026-12-20 and the CI run of commit 1911cef, schematic cells
+around the extracted core).
 
 The tap unit stays I_nom TAP/16 at every pin code, while LSB_se follows the columns' unit current. With every
-pin at 7 the tap term is therefore 8/12 of its pin-code-3 weight, and the first tap bench run read 14 errors out
-of 14 changed samples against the plan's formula taken at face value (the fitted LSB_se absorbed the 12/8). The
+pin at 7 the tap term is therefore 8/12 of its pin-code-3 weight, and the first tap bench run (``signoff sim`` at
+tt, 2026-12-20, schematic cells around the extracted core) read 14 errors out of 14 changed samples against the plan's formula taken at face value (the fitted LSB_se absorbed the 12/8). The
 tap script now takes the run's pin code and weighs the tap term by 8/(5 + P), and the same run reads 0 errors
 with 0.32 LSB_se at worst.
 
@@ -863,3 +867,22 @@ SWEEP_CORNER=slow_hot``, 2026-12-20, schematic cells around the extracted core),
 44.6, 46.2 and 43.2 dBc for the ideal held sequence. Every bin stays above the 38 dBc limit, which is stated at
 bin 29 only. The losses at bins 5 and 53 (4.8 and 6.8 dB below the ideal sequence) are the largest, and their spurs
 have not been traced yet, so no attempt at the 45 dBc stretch has been made on this build.
+
+Clock tree of the configuration register with the 15-bit word
+-------------------------------------------------------------
+
+With the word widened to 15 bits, the stock flow's clock tree synthesis followed CSN, which also reaches the SCLK
+registers' enables as data, as if it gated a clock. It balanced those gates against the load flops with 102
+delay buffers in the data path, and setup slack started repair at -9.6 ns (``signoff sim`` of the flow bench,
+2026-12-20). ``flow/config.mk`` now sets ``CTS_ARGS`` with ``-no_insertion_delay`` beside the stock cluster and
+buffer-distance settings, which that variable replaces whole, and both corners close with 0.375 and 0.130 ns
+of slack (CI run of commit 1911cef).
+
+Unknown check of the model in Icarus
+------------------------------------
+
+With the tap flops added, the model's guard against unknown inputs used ``$isunknown`` on a 38-bit
+concatenation, and Icarus 13 returned 1 for it with every bit known, so both outputs read 0 V and the register
+bench failed every level check. The guard now tests the XOR reduction of the same bits against x, which is x
+whenever any bit is x or z, and the register bench passes its 144 checks (``signoff sim`` of the logic bench,
+2026-12-20).

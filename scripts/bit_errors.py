@@ -8,17 +8,7 @@ from waves import InputError
 
 def read_bits(path):
     """One bit a line, with blank lines and # comments allowed."""
-    bits = []
-    for number, line in enumerate(waves.read_text(path).splitlines(), 1):
-        word = line.split("#", 1)[0].strip()
-        if not word:
-            continue
-        if word not in ("0", "1"):
-            raise InputError(f"{path}:{number}: '{line.strip()}' is not a bit")
-        bits.append(int(word))
-    if not bits:
-        raise InputError(f"{path}: no bits")
-    return np.array(bits)
+    return waves.read_codes(path, largest=1, name="bit")
 
 
 def reference_crossing(time, vdiff, bits, launch, period):

@@ -81,18 +81,19 @@ def read_wave(path, name="vdiff"):
     return time, value
 
 
-def read_codes(path):
-    """One code 0..63 a line, with blank lines and # comments allowed."""
+def read_codes(path, largest=FULL_CODE, name=None):
+    """One code 0..largest a line, with blank lines and # comments allowed."""
+    name = name or f"code 0 to {largest}"
     codes = []
     for number, line in enumerate(read_text(path).splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 1 or not words[0].isdigit() or int(words[0]) > FULL_CODE:
-            raise InputError(f"{path}:{number}: '{line.strip()}' is not a code 0 to {FULL_CODE}")
+        if len(words) != 1 or not words[0].isdigit() or int(words[0]) > largest:
+            raise InputError(f"{path}:{number}: '{line.strip()}' is not a {name}")
         codes.append(int(words[0]))
     if not codes:
-        raise InputError(f"{path}: no codes")
+        raise InputError(f"{path}: no {name.split()[0]}s")
     return np.array(codes)
 
 
