@@ -152,7 +152,7 @@ Findings on the first build and the plan for the drawn core
      - With every pin at 7 the macro draws about 693 mW, within 1 % of the power limit, and no row saw it.
      - medium
      - Power is budgeted with every pin at 7 at tt.
-     - The own row ``burst_power`` (every pin at 7, tt).
+     - The own rows ``burst_power`` (every pin at 7, tt) and ``tap_power`` (every pin and TAP at 7, tt).
    * - 15
      - SDO returned the first word one bit late, because it showed the bit shifted out on the last rising edge.
      - medium
@@ -173,9 +173,11 @@ Findings on the first build and the plan for the drawn core
    * - 18
      - The output carries a clock-rate ripple of about 1.2 LSB at a static code, which no locked row sees.
      - medium
-     - The transfer bench prints it (``ripple_lsb``), and its cause is in the design notes. Reducing it is beyond
-       the specification.
-     - ``transfer`` (``ripple_lsb``) in the README and the datasheet.
+     - The transfer bench prints it (``ripple_lsb``), and its cause is in the design notes. A resistor between
+       each slave latch's and pre-driver's tail and its NMOS cut it to 0.49 to 0.56 LSB after three recorded
+       attempts (design notes, clock ripple).
+     - The own row ``ripple`` (0.5 LSB, every corner) on ``transfer``, missed by up to 0.06 LSB and listed in
+       signoff/pending.
    * - 19
      - Once the core was drawn, the base lines, clock leaves and ladder ports carried no wiring outside it, so the
        whole-circuit benches ran lighter than any layout.
