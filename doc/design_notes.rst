@@ -723,6 +723,13 @@ With the redrawn cells, ``signoff run signoff/core.toml`` passes DRC, LVS and ex
 0.59 % slope error (``signoff sim --samples 0``, schematic cells around the extracted core), as before. The bias
 fault now takes ``XRR2_7`` out of its array, and the slopes bench still reads 3.55 % with it at tt.
 
+The three cells that came with the tap and the carry-hold replica (``tap_reference``, ``tap_tail`` and
+``carry_hold``) were first drawn as sheets of pin labels and are now drawn with wires in the same way. On
+2026-12-21 their netlists were compared with those of commit cd8ad8e in the same two ways. The device lines are
+identical (73, 23 and 6 devices, every internal net keeping its name) and netgen reports a unique match for each.
+The tap weights bench reads 0.403 % tap error and no SOA warnings at tt before and after the redraw (``signoff sim
+--samples 0``, schematic leaves around the extracted core).
+
 Wiring loads from the floorplan
 -------------------------------
 
