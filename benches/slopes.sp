@@ -124,6 +124,20 @@ let tail_vce_min = value
 end
 let k = k + 1
 end
-print ladder_min_v vbc_on_max tail_vce_min
+* largest switch Vce over every pin code, both sides of each pair
+let vce_max_switch = -10
+let k = 0
+foreach emitter $emitters
+let position = floor(k/4) + 1
+set index = "$&position"
+foreach collector $positive[$index] $negative[$index]
+let value = vecmax((v($collector) - v($emitter))*whole - 10*(1-whole))
+if value gt vce_max_switch
+let vce_max_switch = value
+end
+end
+let k = k + 1
+end
+print ladder_min_v vbc_on_max tail_vce_min vce_max_switch
 .endc
 .end
