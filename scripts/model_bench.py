@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs for the model's parameters, the model in Icarus, and the transistors' transfer."""
+"""Model bench: the model in Icarus against the transistors' static transfer at three pin sets."""
 import os
 import re
 import subprocess
@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 import model_measure
-import slopes
 import waves
 from waves import InputError
 
@@ -15,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "twill_ladder.sv"
 PIN_SETS = [(3, 3, 3, 3), (7, 0, 0, 0), (0, 7, 3, 5)]
-UNIFORM_SETS = [(pin,) * 4 for pin in range(model_measure.PIN_CODES)]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to|cannot open", re.I)
 
@@ -105,14 +103,17 @@ def transfer_table(path, names, data):
     return model_measure.transfers(*pins, codes, waves.column(path, names, data, "vdiff"))
 
 
-def main(argv=None):
-    parser = waves.Parser(description=__doc__)
-    parser.parse_args(argv)
+def bench_environment():
+    """Run folder, header, netlist and supply that signoff gives a command bench."""
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vcc = waves.positive("SIGNOFF_VDD", float(environment("SIGNOFF_VDD")))
+    return folder, header, netlist, vcc
 
-    # parameters
+
+def block_parameters(folder, header, netlist, vcc):
+    """The model's parameters from the parameter and tap runs, and the parameter file they are written to."""
+    # unit currents, weights and output resistance
     path = folder / "model_parameters.txt"
     names, data = simulate("model_parameters", folder, header, netlist)
     pins = [waves.column(path, names, data, f"p{column}") for column in range(model_measure.COLUMNS)]
@@ -128,6 +129,22 @@ def main(argv=None):
                                                          model_measure.loaded_resistance(parameters)))
     parameter_file = folder / "twill_params.txt"
     write_parameters(parameter_file, parameters)
+    return parameters, parameter_file
+
+
+def model_sets(folder, parameter_file, pin_sets):
+    """The model's transfer at each pin set, checked to hold every set asked for."""
+    model = model_levels(folder, parameter_file, pin_sets)
+    if sorted(model) != sorted(pin_sets):
+        raise InputError(f"the model's table holds pin sets {sorted(model)}")
+    return model
+
+
+def main(argv=None):
+    parser = waves.Parser(description=__doc__)
+    parser.parse_args(argv)
+    folder, header, netlist, vcc = bench_environment()
+    parameters, parameter_file = block_parameters(folder, header, netlist, vcc)
 
     # transistors
     path = folder / "model_transfer.txt"
@@ -136,21 +153,8 @@ def main(argv=None):
     if sorted(transistors) != sorted(PIN_SETS):
         raise InputError(f"{path} holds pin sets {sorted(transistors)}, not {sorted(PIN_SETS)}")
 
-    # model
-    every_set = list(dict.fromkeys(PIN_SETS + UNIFORM_SETS))
-    model = model_levels(folder, parameter_file, every_set)
-    if sorted(model) != sorted(every_set):
-        raise InputError(f"the model's table holds pin sets {sorted(model)}")
-
-    compared = {pins: model[pins] for pins in PIN_SETS}
-    figures = {"inl_error_lsb": model_measure.inl_error(transistors, compared),
-               "tap_error_pct": model_measure.tap_weight_error(parameters)}
-
-    # the slopes bench's figure, from the model at every pin code in every column
-    uniform = [(pins[0], code, level) for pins in UNIFORM_SETS for code, level in enumerate(model[pins])]
-    pin_codes, codes, levels = zip(*uniform)
-    figures.update(slopes.measure(list(pin_codes), list(codes), list(levels)))
-    return figures
+    model = model_sets(folder, parameter_file, PIN_SETS)
+    return {"inl_error_lsb": model_measure.inl_error(transistors, model)}
 
 
 if __name__ == "__main__":

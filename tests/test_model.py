@@ -2,12 +2,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
+import model_measure  # noqa: E402
+import model_parameters  # noqa: E402
+from model_runs import CURRENTS, NOMINAL_TAP, WEIGHTS, parameter_table, tap_table  # noqa: E402
+from waves import InputError  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model" / "twill_ladder.sv"
 
@@ -194,3 +200,81 @@ def test_garbled_pin_sets_stop(programs, tmp_path, sets):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "FATAL" in done.stdout
+
+
+# the benches' mains on synthetic block runs, the model in Icarus
+
+R_OUT = 48.0
+LOADED = R_OUT * model_measure.LOAD / (R_OUT + model_measure.LOAD)
+
+
+@pytest.fixture
+def blocks(monkeypatch, tmp_path):
+    """The signoff environment and block runs of a linear ladder in place of ngspice, and the runs asked for."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    runs = {"model_parameters": parameter_table(CURRENTS, WEIGHTS, R_OUT), "model_tap": tap_table(NOMINAL_TAP, LOADED)}
+    asked = []
+
+    def simulate(name, folder, header, netlist):
+        asked.append(name)
+        assert (folder, header, netlist) == (tmp_path, "/run/header.spice", "/run/cells.spice")
+        return runs[name]
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    return runs, asked
+
+
+def test_the_parameters_bench_reads_the_column_and_tap_ratios(blocks):
+    runs, asked = blocks
+    figures = model_parameters.main([])
+    # column 2 at 0.96 against a mean of 0.99 at every pin code; the tap units against that mean too
+    assert figures["slope_error_pct"] == pytest.approx(100 * (1 - 0.96 / 0.99), rel=1e-6)
+    assert figures["tap_error_pct"] == pytest.approx(100 * (1 / 0.99 - 1), rel=1e-6)
+    assert asked == ["model_parameters", "model_tap"]
+
+
+def test_the_parameters_bench_stops_on_swapped_tap_sides(blocks):
+    runs, _ = blocks
+    names, data = runs["model_tap"]
+    runs["model_tap"] = names, data[:, [0, 1, 2, 4, 3]]
+    with pytest.raises(InputError, match="not positive"):
+        model_parameters.main([])
+
+
+@pytest.mark.parametrize("pins, bump", [((7, 0, 0, 0), 0.1), ((0, 7, 3, 5), -0.15)])
+def test_the_model_bench_reads_a_bump_in_the_transistors(blocks, monkeypatch, tmp_path, pins, bump):
+    runs, asked = blocks
+
+    def transistors(name, folder, header, netlist):
+        # the model's own levels from the parameter file just written, with one code moved
+        asked.append(name)
+        if name != "model_transfer":
+            return runs[name]
+        reference = tmp_path / "reference"
+        reference.mkdir()
+        levels = model_bench.model_levels(reference, folder / "twill_params.txt", model_bench.PIN_SETS)
+        lsb = (levels[pins][-1] - levels[pins][0]) / (model_measure.programmed_units(pins)[-1])
+        levels[pins][20] += bump * lsb
+        rows = [(*every, code, level) for every in levels for code, level in enumerate(levels[every])]
+        return ["p0", "p1", "p2", "p3", "code", "vdiff"], np.array(rows, float)
+
+    monkeypatch.setattr(model_bench, "simulate", transistors)
+    assert model_bench.main([]) == {"inl_error_lsb": pytest.approx(abs(bump), rel=1e-6)}
+    assert asked == ["model_parameters", "model_tap", "model_transfer"]
+
+
+def test_the_model_bench_needs_every_pin_set(blocks):
+    runs, _ = blocks
+    rows = [(3, 3, 3, 3, code, 0.01 * code) for code in range(64)]
+    runs["model_transfer"] = ["p0", "p1", "p2", "p3", "code", "vdiff"], np.array(rows, float)
+    with pytest.raises(InputError, match="holds pin sets"):
+        model_bench.main([])
+
+
+def test_a_bench_outside_signoff_stops(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(InputError, match="SIGNOFF_DIR is not set"):
+        model_parameters.main([])

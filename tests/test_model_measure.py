@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
 import model_measure  # noqa: E402
+from model_runs import CURRENTS, LOADED, NOMINAL_TAP, WEIGHTS, parameter_run, tap_run  # noqa: E402
 from waves import InputError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -118,34 +119,9 @@ def test_transfers_need_every_code_once():
 
 # parameters from the parameter run
 
-def parameter_run(currents, weights, r_out, vcc=2.5):
-    """Columns of the parameter run for a linear ladder with these currents, weights and output resistance."""
-    loaded = r_out * model_measure.LOAD / (r_out + model_measure.LOAD)
-    rows = []
-    for step, (pins, switch, drawn) in enumerate(model_measure.parameter_plan()):
-        side = {"p": 0.0, "n": 0.0}
-        for column in range(4):
-            for node in [0, 0, 1, 2, 3]:
-                side["p"] += weights[node] / 8 * currents[column][pins[column]]
-        if switch:
-            column, bit = divmod(switch - 1, 10)
-            moved = weights[bit] / 8 * currents[column][pins[column]]
-            side["p"] -= moved
-            side["n"] += moved
-        high = vcc - loaded * side["p"] - loaded * model_measure.TEST_CURRENT * drawn
-        low = vcc - loaded * side["n"] - loaded * model_measure.TEST_CURRENT * drawn
-        rows.append((step, *pins, switch, drawn, high, low))
-    step, p0, p1, p2, p3, switch, drawn, high, low = (np.array(column) for column in zip(*rows))
-    return [step, [p0, p1, p2, p3], switch, drawn, high, low]
-
-
 def reorder(columns, order):
     step, pins, *rest = columns
     return [step[order], [pin[order] for pin in pins], *(column[order] for column in rest)]
-
-
-CURRENTS = [[2.3e-3 * (5 + pin) / 8 * scale for pin in range(8)] for scale in (1.0, 1.01, 0.96, 0.99)]
-WEIGHTS = [1.02, 2.01, 3.97, 8.0]
 
 
 def test_parameters_come_back():
@@ -193,26 +169,6 @@ def test_a_rising_output_under_test_current_fails():
 
 
 # tap currents from the tap run
-
-LOADED = 25.0
-
-
-def tap_run(currents, loaded=LOADED, offset=0.3):
-    """Steps, TAP codes, sides and outputs of a tap run whose three pairs carry the given currents."""
-    steps, taps, sides, high, low = [], [], [], [], []
-    for code, current in enumerate(currents):
-        for side in (0, 1):
-            # OUTN side: each pair pulls OUTN down; OUTP side: OUTP down
-            steps.append(2 * code + side)
-            taps.append(code)
-            sides.append(side)
-            high.append(2.5 - offset - 3 * current * loaded * side)
-            low.append(2.5 - offset - 3 * current * loaded * (1 - side))
-    return steps, taps, sides, high, low
-
-
-NOMINAL_TAP = [2.3e-3 * code / 16 + 20e-6 for code in range(8)]
-
 
 def test_tap_currents_come_back():
     currents = model_measure.extract_tap_currents(*tap_run(NOMINAL_TAP), LOADED)
