@@ -315,7 +315,7 @@ bench reads each tap pair's step above its bleed at TAP = 1 to 7 against the mea
      - 
      - static bench
    * - 
-     - model tap_error_pct, %
+     - model_parameters tap_error_pct, %
      - 0.40
      - 0.46
      - 1.02
@@ -399,7 +399,7 @@ been rerun on this build, and the others from the CI run.
      - 0.47
      - 0.62
      - 0.48
-     - model bench, CI run
+     - CI run, model bench (now model_parameters)
    * - Core area, um²
      - 95,828
      - 

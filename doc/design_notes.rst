@@ -677,6 +677,23 @@ which brings the error to 0.037 LSB at slow_hot (``signoff sim ... model --sampl
 bias and pre-drivers around the extracted core). It also
 lowers the bias fault's model slope error from 3.55 % to 3.36 % at tt, still above the 3 % row.
 
+Model parameters bench
+----------------------
+
+The block runs that set the model's parameters, the parameter run and the tap run, form their own command bench,
+model_parameters. It writes the parameter file, runs the model in Icarus at the eight uniform pin sets and prints
+the model's own slope_error_pct and tap_error_pct, which the model bench printed before. The model bench runs the
+same block runs, then the transistors' static transfer at its three pin sets, and prints inl_error_lsb and its
+static SOA counts. Both benches call the same functions for the decks, ngspice, the block tables, the parameter
+file and Icarus.
+
+We split them because the bias fault reruns its bench at every corner after every other check, so the whole
+model bench set CI's wall time. The static transfer is the longest part of that bench. At tt the new bench took
+154 s with the fault applied and read 3.36 % slope error, as the model bench did. Without the fault both benches
+printed the same figures as the unsplit model bench to the last digit (0.428431 % slope error, 0.403861 % tap
+error, 0.0153685 LSB of INL error), and the unsplit bench took 402 s (``signoff sim ... --samples 0``,
+schematic bias and pre-drivers around the extracted core, one run each on a machine shared with other work).
+
 CSN latency range in the register's constraints
 ------------------------------------------------
 

@@ -55,8 +55,8 @@ datasheet (`doc/datasheet.rst`) gives the same figures for a user of the macro.
 | flow_violations | flow route_violations | 0 | | | | 0 |
 | slack_slow | flow worst_slack_slow_ns | 0.375 | | | | at least 0 |
 | slack_fast | flow worst_slack_fast_ns | 0.130 | | | | at least 0 |
-| model_slopes (own) | model slope_error_pct | 0.43 | 0.47 | 0.62 | 0.48 | at most 3 |
-| | model tap_error_pct, the model's own tap currents | 0.40 | 0.46 | 1.02 | 0.18 | |
+| model_slopes (own) | model_parameters slope_error_pct | 0.43 | 0.47 | 0.62 | 0.48 | at most 3 |
+| | model_parameters tap_error_pct, the model's own tap currents | 0.40 | 0.46 | 1.02 | 0.18 | |
 | burst_function (own) | burst code_errors, every pin at 7 | 0 | | | | 0, at tt |
 | burst_power (own) | burst power_mw, every pin at 7, TAP = 0 | 679 | | | | at most 700, at tt |
 | tap_function (own) | tap tap_errors, every pin and TAP at 7 | 0 | 0 | 0 | 0 | 0 |
@@ -85,8 +85,12 @@ with every pin at 3 and 7 and the tap off and on are 617, 679 and 686 mW at tt. 
 the ideal sequence's figure, because the extracted ladder nodes settle more slowly (design notes, ladder node
 capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own slope
 row, retime_in_phase on the burst bench, tap_bypassed on the tap bench at tt, cfg_order on the logic bench, and
-ladder_short on the core's LVS) were all caught in the same run. The crossed corners were run once outside CI
-(design notes, crossed corners), and two of their cases stand in signoff/pending.
+ladder_short on the core's LVS) were all caught in the same run. The retime_in_phase patch has since been changed
+to keep the flop's light master latch, so that only its clock order differs, and the burst bench then read 16
+code errors at tt (`signoff sim ... burst --samples 0`, schematic, outside CI). The model's own slope and tap
+figures came from the model bench in that CI run. They now come from the model_parameters bench, which printed
+the same figures to the last digit at tt (`signoff sim ... --samples 0`, schematic, outside CI). The crossed
+corners were run once outside CI (design notes, crossed corners), and two of their cases stand in signoff/pending.
 
 ## Run time
 
@@ -96,7 +100,9 @@ other work (the crossed corners and the retiming slice) for its first 25 minutes
 37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
 54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes, and the
 CI run of cdb98ca, alone on the machine, 41 minutes (the macro's main phase 24 minutes, its faults 14 minutes),
-with the same figures.
+with the same figures. The bias fault on the model's own slope row now reruns the model_parameters bench, which
+took 154 s at tt with the fault applied, against 402 s for the whole model bench before the split (`signoff sim`,
+one run each on a machine shared with other work, outside CI).
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
