@@ -27,12 +27,13 @@ bpin3_next pin3_next 0 v=v(pin_next)
 .control
 op
 
-* Steps are swept in tenths and read at the whole numbers. The inputs move to the next
-* step over the first half, so each point starts near the last one's solution.
-dc vstep 0 63.05 0.1
+* Steps are swept in fifths and read at the whole numbers. The inputs reach the next step at
+* four fifths and hold there, because the sweep extrapolates each point from the last two and
+* a trend carried into the next step's first point sends Newton off at slow_hot.
+dc vstep 0 63.05 0.2
 
 * every node at every step for the SOA check, which reads the whole steps
-* Four decimals (0.1 mV) keep the table near 12 MB.
+* Four decimals (0.1 mV) keep the table near 6 MB.
 set wr_singlescale
 set wr_vecnames
 set digits = "$numdgt"
@@ -45,7 +46,7 @@ let vdiff = v(outp) - v(outn)
 echo "pin code vdiff" > slopes.txt
 let n = 0
 while n < 64
-let point = 10*n
+let point = 5*n
 let pin = v(pin_now)[point]
 let code = v(code_now)[point]
 let level = vdiff[point]

@@ -910,3 +910,33 @@ concatenation, and Icarus 13 returned 1 for it with every bit known, so both out
 bench failed every level check. The guard now tests the XOR reduction of the same bits against x, which is x
 whenever any bit is x or z, and the register bench passes its 144 checks (``signoff sim`` of the logic bench,
 2026-12-20).
+
+Carry hold replica over the pin codes
+-------------------------------------
+
+The switch Vce row read the linearity bench at pin code 3 alone. Read over the slopes bench's pin codes at
+slow_cold, the held column-3 carry switch reached 1.519 V at pin code 7 and code 0, over the 1.5 V budget, while
+every other switch stayed at 1.470 V (``signoff sim`` of the slopes bench, 2026-12-21, schematic cells around the
+extracted core). Its base sat 40 to 48 mV below the pre-driver's high level at the slow corners. The first
+replica scaled the pre-driver's resistors to an eighth of their width, and a 1 um rppd is not eight times an
+8 um one, and its hv NMOS sat a volt higher than the pre-driver's tail NMOS, which at the slow corners works
+near triode with 0.37 V across it, so the two currents did not keep their ratio.
+
+The replica is now built of the pre-driver's own units: eight of its load resistors in series for each of XR3
+and XR1, a diode-connected Nx=1 npn13G2 in place of the on transistor, and eleven of its tail resistor units in
+front of the hv NMOS (eight for the resistor, three for the diode's lower current density). Its tail NMOS then
+works at the pre-driver's drain voltage. It still takes 0.4 mA. A block bench of one pre-driver beside the
+replica, with the bias at pin code 7, gave these levels below VCC (mV, scratch ``op`` runs, schematic):
+
+============ ================== ================== ================== ==================
+Corner       pre-driver high    old replica high   new replica high   new replica low
+============ ================== ================== ================== ==================
+tt           543                566                545                829 (826)
+slow_cold    565                605                563                856 (858)
+slow_hot     569                607                569                863 (863)
+fast_cold    504                522                507                772 (768)
+============ ================== ================== ================== ==================
+
+The pre-driver's low level is given in brackets. With the new replica the held carry switch reads 1.476 V at
+slow_cold over the pin codes, and the least tail Vce of the slopes bench rose from 0.539 to 0.582 V, because the
+held pair's emitter no longer sits lowest (``signoff sim`` of the slopes bench, 2026-12-21).

@@ -142,7 +142,8 @@ Findings on the first build and the plan for the drawn core
      - high
      - The slope error is read against the mean slope of the four columns at pin code 3.
      - ``tests/test_slopes.py`` (a column 4 % low at every pin code) and the ``bias_reference`` fault entry on the
-       row ``slopes``, and its second entry on the model bench's own row ``model_slopes``.
+       row ``slopes``, and its second entry on the model's own row ``model_slopes``, which the short
+       ``model_parameters`` bench prints from the block runs that set the model's parameters.
    * - 13
      - A fault aimed at ``function_typ`` would rerun the whole transfer after the main phase of CI.
      - medium
