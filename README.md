@@ -96,7 +96,8 @@ other work (the crossed corners and the retiming slice) for its first 25 minutes
 37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
 54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes, and the
 CI run of cdb98ca, alone on the machine, 41 minutes (the macro's main phase 24 minutes, its faults 14 minutes),
-with the same figures.
+with the same figures. The operating point bench is not yet in a CI run, so its times are from `signoff sim --samples 0`
+runs of its first version (extracted core), three corners at a time on the shared machine, 13 settings one after another.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -110,6 +111,7 @@ with the same figures.
 | model | 189 s | 226 s | 900 s | 206 s |
 | encoder | | 113 s | | |
 | flow | 242 s | | | |
+| operating_point | 1124 s | 1376 s | 1274 s | 1543 s |
 
 ## Drawn core
 
