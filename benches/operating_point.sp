@@ -13,7 +13,13 @@ twill-ladder operating point: the whole macro at one static code, each column's 
 .param data_code=0 pin_code0=0 pin_code1=0 pin_code2=0 pin_code3=0 tap_code=0
 
 .option warn=1 maxwarns=50
+* KLU factors the flattened macro about three times faster than the default sparse solver
 .option klu
+* Every node gets 100 Gohm to ground. Without it KLU could not factor the matrix during gmin and
+* source stepping at some settings, and not even from the solved point, because the internal nodes
+* of the dummy and switched-off HBTs have no other DC path (design notes, operating point at every
+* setting). It draws at most 26 pA from any node.
+.option rshunt=1e11
 * the PDK's MOS models report their SOA limits only with this switch
 .param SWSOA=1
 
@@ -110,20 +116,14 @@ xdut d5p d5n d4p d4n d3p d3n d2p d2n d1p d1n d0p d0n ckp ckn iref p00 p01 p02 p1
 .save v(xdut.te1) v(xdut.te2) v(xdut.te3)
 
 .control
-op
-
-* A failed operating point leaves nan in its vectors. Its transient is skipped, so no transient
-* solves the macro from a point that the operating point never reached.
-if v(outp) eq v(outp)
+* The transient's own operating point is the one this bench judges. A separate op command would
+* solve it twice, and a failed one silently becomes a transient one.
 * A step of 4.5 ps or more can stall Newton in the clock tree for good, so steps are held to 2.5 ps
 * as in the transient benches.
-tran 5p 500p 0 2.5p
+tran 5p 300p 0 2.5p
 set wr_singlescale
 set wr_vecnames
 wrdata operating_point.txt outp outn xdut.xcore.p0 xdut.xcore.p1 xdut.xcore.p2 xdut.xcore.n0 xdut.xcore.n1 xdut.xcore.n2 xdut.xcore.xcarry_emitter0 xdut.xcore.xcarry_emitter1 xdut.xcore.xcarry_emitter2 xdut.xcore.xcarry_emitter3 xdut.xcore.xbit0_emitter0 xdut.xcore.xbit0_emitter1 xdut.xcore.xbit0_emitter2 xdut.xcore.xbit0_emitter3 xdut.xcore.xbit1_emitter0 xdut.xcore.xbit1_emitter1 xdut.xcore.xbit1_emitter2 xdut.xcore.xbit1_emitter3 xdut.xcore.xbit2_emitter0 xdut.xcore.xbit2_emitter1 xdut.xcore.xbit2_emitter2 xdut.xcore.xbit2_emitter3 xdut.xcore.xbit3_emitter0 xdut.xcore.xbit3_emitter1 xdut.xcore.xbit3_emitter2 xdut.xcore.xbit3_emitter3 xdut.te1 xdut.te2 xdut.te3
-else
-echo "Error: operating point not solved, transient skipped"
-end
 * batch mode would look for a dot analysis after this block
 quit
 .endc

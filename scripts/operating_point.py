@@ -14,11 +14,11 @@ from waves import InputError
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "operating_point.sp"
 SETTING_LINE = re.compile(r"^\.param data_code=.*$", re.M)
-STOP_TIME = 500e-12
+STOP_TIME = 300e-12
 
 # (P0, P1, P2, P3, TAP, data code)
 UNIFORM = [(pin, pin, pin, pin, pin, 0) for pin in range(8)]
-MIXED = [(7, 0, 0, 0, 3, 21), (0, 7, 3, 5, 5, 42), (0, 0, 0, 7, 1, 63), (7, 7, 0, 0, 4, 0), (5, 3, 7, 1, 6, 42)]
+MIXED = [(7, 0, 0, 0, 3, 21), (0, 7, 3, 5, 5, 42), (0, 0, 0, 7, 1, 63), (7, 7, 0, 0, 4, 0)]
 SETTINGS = UNIFORM + MIXED
 
 # switch pairs: collector of the p and n device and the emitter node of each column

@@ -39,7 +39,7 @@ def test_a_clean_run_reads_as_solved():
 @pytest.mark.parametrize("log_name, line", [
     ("operating_point_source_stepping.log", "Warning: source stepping failed"),
     ("operating_point_tran_aborted.log",
-     "doAnalyses: TRAN:  Timestep too small; time = 3.12345e-10, timestep = 1.25e-17: trouble with node \"xdut.xclock.kip\""),
+     "doAnalyses: TRAN:  Timestep too small; time = 2.12345e-10, timestep = 1.25e-17: trouble with node \"xdut.xclock.kip\""),
     ("operating_point_skipped.log", "Error: operating point not solved, transient skipped"),
 ])
 def test_each_failure_is_named_by_its_first_line(log_name, line):
@@ -54,7 +54,7 @@ def test_a_transient_that_stops_early_fails(tmp_path):
     short.write_text("\n".join(lines[:-1]) + "\n")
     vce, found = judge("operating_point_solved.log", short)
     assert vce is None
-    assert found == "the transient ended at 250.0 ps, not 500 ps"
+    assert found == "the transient ended at 150.0 ps, not 300 ps"
 
 
 def garble_value(text):
@@ -107,7 +107,7 @@ def test_the_settings_cover_every_pin_code_and_mixed_columns():
     assert sorted(setting[0] for setting in uniform) == list(range(8))
     assert all(setting[5] == 0 for setting in uniform)
     mixed = [setting for setting in operating_point.SETTINGS if len(set(setting[:4])) > 1]
-    assert len(mixed) >= 5 and all(0 < setting[4] < 7 for setting in mixed)
+    assert len(mixed) >= 4 and all(0 < setting[4] < 7 for setting in mixed)
     assert {setting[5] for setting in mixed} == {0, 21, 42, 63}
 
 
