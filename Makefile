@@ -77,9 +77,18 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration, whole; any SIGNOFF FAIL or ERROR fails the target once all have run
+# The drawn blocks' configurations run beside the macro's, which takes longest, and their output
+# follows the macro's.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := $(filter-out signoff/twill_ladder.toml,$(CONFIGS))
 signoff: netlists layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; for config in $(BESIDE); do \
+	    signoff run $$config >build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	echo "== signoff run signoff/twill_ladder.toml"; signoff run signoff/twill_ladder.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 check: netlists layout test signoff
 

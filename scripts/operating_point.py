@@ -36,6 +36,7 @@ DEVICES += [(f"tap.q{pair}{side}", collector, f"xdut.te{pair}")
 FAILURE = re.compile(model_bench.FAILURE.pattern + r"|source stepping failed|transient op failed|"
                      r"could not be simulated|\berror:", re.I)
 MESSAGE_PREFIXES = ("Warning:", "Error:", "doAnalyses:")
+KLU_LINE = re.compile(r"^\.option klu$", re.M)
 
 
 def name(setting):
@@ -110,10 +111,9 @@ def largest(results):
     return best
 
 
-def simulate(setting, folder, template):
-    stem = name(setting)
+def simulate(stem, folder, text):
     path = folder / f"{stem}.sp"
-    path.write_text(template)
+    path.write_text(text)
     log_path = folder / f"{stem}.log"
     output = folder / "operating_point.txt"
     output.unlink(missing_ok=True)
@@ -130,6 +130,28 @@ def simulate(setting, folder, template):
     return log, vce, found
 
 
+def sparse(text):
+    """The deck with the default sparse solver in place of KLU."""
+    if len(KLU_LINE.findall(text)) != 1:
+        raise InputError(f"{DECK}: {len(KLU_LINE.findall(text))} lines '.option klu', not one")
+    return KLU_LINE.sub("* sparse solver: KLU failed at this setting", text)
+
+
+def solve(setting, folder, text):
+    """Run name, log, Vce by device or None, the first failure line and the solver that found the point.
+
+    KLU runs first. Where it cannot solve the operating point, the sparse solver takes the setting
+    again, so that only a point that neither finds counts as unsolved."""
+    stem = name(setting)
+    log, vce, found = simulate(stem, folder, text)
+    if vce is not None:
+        return stem, log, vce, None, "KLU"
+    log, vce, again = simulate(f"{stem}_sparse", folder, sparse(text))
+    if vce is not None:
+        return f"{stem}_sparse", log, vce, None, f"sparse, after KLU: {found}"
+    return f"{stem}_sparse", log, None, f"KLU: {found}; sparse: {again}", None
+
+
 def main(argv=None):
     parser = waves.Parser(description=__doc__)
     parser.parse_args(argv)
@@ -143,16 +165,16 @@ def main(argv=None):
     solved, failed, warnings = [], [], 0
     for setting in SETTINGS:
         begun = time.monotonic()
-        log, vce, found = simulate(setting, folder, deck(template, setting))
+        run, log, vce, found, solver = solve(setting, folder, deck(template, setting))
         seconds = time.monotonic() - begun
         if vce is None:
             failed.append(setting)
             print(f"FAILED {describe(setting)} ({seconds:.0f} s): {found}", file=sys.stderr)
             continue
-        warnings += soa.count(log, folder / f"{name(setting)}.log")
+        warnings += soa.count(log, folder / f"{run}.log")
         device, value = max(vce.items(), key=lambda item: item[1])
         solved.append((setting, vce))
-        print(f"solved {describe(setting)} ({seconds:.0f} s): largest switch Vce {value:.3f} V at {device}",
+        print(f"solved {describe(setting)} ({seconds:.0f} s, {solver}): largest switch Vce {value:.3f} V at {device}",
               file=sys.stderr)
     print(f"{len(SETTINGS)} settings in {time.monotonic() - started:.0f} s", file=sys.stderr)
 

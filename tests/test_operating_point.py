@@ -146,7 +146,31 @@ def test_failed_settings_are_counted_and_named(bench, capsys):
     captured = capsys.readouterr()
     assert captured.out == f"failed_settings = {len(operating_point.SETTINGS)}\nsoa_warnings = 0\n"
     assert "FAILED P0..P3 = 7,7,0,0, TAP = 4, code 0" in captured.err
-    assert captured.err.count(": Warning: source stepping failed") == len(operating_point.SETTINGS)
+    assert captured.err.count("KLU: Warning: source stepping failed; sparse: Warning: source stepping failed") == \
+        len(operating_point.SETTINGS)
+
+
+def test_a_setting_that_klu_cannot_solve_is_taken_again_with_the_sparse_solver(bench, tmp_path, capsys):
+    bench(SOLVED_LOG, SOLVED_TABLE)
+    # this ngspice fails every deck that still asks for KLU
+    program = tmp_path / "bin" / "ngspice"
+    failed = CASES / "operating_point_source_stepping.log"
+    program.write_text(f"#!/bin/sh\nif grep -q '^.option klu$' \"$2\"; then cat {failed}; exit 1; fi\n"
+                       f"cat {SOLVED_LOG}\ncp {SOLVED_TABLE} operating_point.txt\n")
+    assert waves.run(operating_point.main, []) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "failed_settings = 0\nsoa_warnings = 0\nvce_max_switch = 1.45\n"
+    assert captured.err.count("sparse, after KLU: Warning: source stepping failed") == len(operating_point.SETTINGS)
+
+
+def test_the_sparse_deck_drops_exactly_the_klu_line():
+    text = operating_point.deck(operating_point.DECK.read_text(), (0, 7, 3, 5, 5, 42))
+    assert ".option klu" in text
+    changed = operating_point.sparse(text)
+    assert ".option klu" not in changed
+    assert len(changed.splitlines()) == len(text.splitlines())
+    with pytest.raises(InputError):
+        operating_point.sparse(text + ".option klu\n")
 
 
 @pytest.mark.parametrize("table", [None, CASES / "operating_point_short_header.txt"])
