@@ -820,7 +820,8 @@ off (CI run of commit 1911cef, schematic cells around the extracted core). The c
   capacitors on both levels. It saves 5.4 mA. The base current of the pair's on device now drops across the
   replica's 1.44 kohm instead of the pre-driver's 180 ohm, so the pair's emitter sits a few millivolts lower,
   and the largest switch Vce, that of the held-off carry switch, rose from 1.48 to 1.496 V at slow_cold
-  against the 1.5 V row (linearity bench, CI runs of commits 6eb8371 and 1911cef).
+  against the 1.5 V row (linearity bench, CI runs of commits 6eb8371 and 1911cef). The replica has since been
+  rebuilt of the pre-driver's own units at the same 0.4 mA (carry hold replica over the pin codes).
 - Each master latch of the retiming, tap and input flops drives only its slave's data pair, and now runs at
   0.6 mA with 470 ohm loads (``cml_latch_light``), which keeps the 0.28 V swing. The tap flops' slaves, which
   drive only their own follower, use it too. Together they save 12.4 mA.
@@ -940,3 +941,74 @@ fast_cold    504                522                507                772 (768)
 The pre-driver's low level is given in brackets. With the new replica the held carry switch reads 1.476 V at
 slow_cold over the pin codes, and the least tail Vce of the slopes bench rose from 0.539 to 0.582 V, because the
 held pair's emitter no longer sits lowest (``signoff sim`` of the slopes bench, 2026-12-21).
+
+Static sweeps at slow_hot
+-------------------------
+
+The static benches step a source through the codes (or pin codes, or tap settings) and blend the inputs from one
+step to the next over several sweep points, so that each point starts near the last one's solution. At slow_hot
+they fell back on a full operating point with gmin stepping at many points, which made the tap weight bench
+twenty times slower than at tt (488 s against 24 s in the CI run of commit 1911cef) and the model bench five times.
+
+The fall-back comes from the DC sweep itself. After each point ngspice predicts every junction voltage of the
+next point by extrapolating the last two, and when Newton does not converge from that guess within its
+iteration limit it drops the point's solution and starts a full operating point from scratch, with dynamic and
+then true gmin stepping. Where one step's trend is carried into the next step's first point, the guess
+overshoots, and at slow_hot Newton then fails. We saw this directly: with the inputs blended across the whole
+step in halves, the linearity bench at slow_hot had started gmin stepping 25 times when we stopped it, where the
+first build's sweep in tenths (blended over the first half and held for the second) fell back only at its first
+point. The singular-matrix warnings that go with the fall-backs name the internal nodes of the core's 42 dummy
+npn13G2, whose terminals are all on VSS. Switching self-heating off on the dummies (a scratch edit of the
+extracted netlist) removed the warnings but not the fall-backs (13 starts when that run was stopped), and a
+larger ``itl2`` or ``gmin`` did not remove them either.
+
+The sweeps now go in fifths. The inputs reach the next step at four fifths and the last fifth repeats it, so
+the first point of every step is predicted from two points with the same inputs. The linearity bench at slow_hot
+then falls back only at its first point, as before, with half the points (316 for 631) and the same INL, DNL and
+full scale to the last printed digit (``signoff sim``, 2026-12-21, schematic cells around the extracted core).
+
+The benches that switch pin codes or tap codes still fall back at slow_hot. Counting every start of gmin
+stepping, the operating point and the first point included, the tap weight bench at slow_hot starts 23 times in
+22 steps (29 times with the sweep in tenths). The tap reference and tails alone, swept through every TAP code at
+slow_hot, start only for the operating point and the first point. The whole bench starts 9 times with the tap
+pairs' sides held and 19 times with the TAP code held, so the tap pairs' switching and the units' switching both
+take part. Stepping the pin and tap bits at the first point of each step instead of blending them had started
+19 times when we stopped that run. All of these were scratch edits of the bench's run deck (``ngspice`` on the
+deck that ``signoff sim`` wrote, 2026-12-21), and none goes into the benches. This part stays open, and the
+tap weight and model benches at slow_hot stay the longest static runs.
+
+Operating point at every setting
+--------------------------------
+
+The operating point bench solves the whole macro at every pin code 0 to 7 with all columns equal and TAP at the
+same code (data code 0, where the OUTN ladder is empty and the off switches see their largest Vce), and at four
+mixed settings: (7, 0, 0, 0) with TAP 3 at code 21, (0, 7, 3, 5) with TAP 5 at code 42, (0, 0, 0, 7) with TAP 1
+at code 63 and (7, 7, 0, 0) with TAP 4 at code 0. Each setting is one ngspice run of the transient benches'
+circuit with static pins and data, whose 300 ps transient starts from the operating point, and the bench reads
+every switch's Vce at its end. A setting counts as solved only if the operating point converged without
+ngspice's transient fall-back and the transient reached 300 ps.
+
+Its first version, with KLU as in the transient benches, failed at five of 52 settings at three corners: (7, 7,
+7, 7) with TAP 7 at tt, (1, 1, 1, 1) with TAP 1 at slow_cold, and pin codes 0, 3 and 4 with TAP at the same code
+at fast_cold (``signoff sim``, 2026-12-21, schematic cells around the extracted core). Each failed the same way:
+dynamic and true gmin stepping, then source stepping, then ngspice's transient operating point stopped with
+'timestep too small'. The failures follow no pin or TAP code, and none is a fault of the circuit. We ran the
+failing tt and fast_cold decks again with these changes, one at a time (scratch runs, ``ngspice`` on the decks):
+
+* The default sparse solver in place of KLU solved every one of them (111 s for the tt case), and its
+  transient is about three times slower.
+* KLU started from node sets of the solved point did not converge either, so KLU cannot factor this matrix
+  during the homotopy even next to the solution. The singular pivots name the internal nodes of resistors and
+  MOS devices and the thermal nodes of HBTs. Every HBT of the kit reports 'The temperature limiting function
+  received NaN' at its first Newton step, a single device on its own included.
+* A 100 Gohm shunt on every node (``rshunt``) let KLU solve the tt case in 31 s and every fast_cold case. In the
+  whole bench with the shunt it still failed at (7, 7, 7, 7) with TAP 7 at tt, because the shunt does not reach
+  the devices' internal nodes.
+* A clock held at its peak during the operating point solved the tt and fast_cold cases with KLU. A balanced
+  clock, as the benches start, sits every latch at its metastable point. A 100 uA offset in the clock receiver,
+  so that an idle clock gives every latch a defined phase, did not solve the tt case with KLU and was dropped.
+
+The bench therefore keeps KLU and the shunt for speed and runs a setting again with the sparse solver when KLU
+cannot solve it, so that only a point that neither solver finds counts as unsolved, and the run's output names
+the solver of every setting. The transient benches keep their TAP pins at 0 for the first 200 ps, because the
+tap bench with TAP at 7 from the start did not solve its first operating point with KLU and the shunt at tt.

@@ -44,7 +44,9 @@ Findings of the plan review
      - medium
      - A pre-driver with rppd loads and a common-mode rppd sets the switch bases at VCC - 0.6 V and VCC - 0.9 V.
      - SOA warnings counted in every transient and the PDK's limits read at the solved points of the static
-       benches (own ``soa_*`` rows), and the own row ``switch_vce`` on ``linearity``.
+       benches (own ``soa_*`` rows), and the own rows ``switch_vce`` on ``linearity``, ``switch_vce_pins`` on
+       ``slopes`` (every pin code) and ``switch_vce_settings`` on ``operating_point`` (mixed pin and TAP
+       settings).
    * - 5
      - LV NMOS tails and sinks one Vbe below VCC saw 1.75 V at fast_cold, above their 1.6 V limit.
      - high
