@@ -612,6 +612,64 @@ The least margin of the whole tap weight bench here is 0.152 V, at the tap refer
 (``xtapref.xpt_1``, Vdb 1.449 V). The tap bench at the same case reads 0 tap errors, 0 SOA messages and 735 mW
 at TAP = 7.
 
+Rerun on the build with the new carry hold and the shunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two open cases were run again on 2026-12-21, after the carry hold replica was rebuilt of the pre-driver's own
+units and the fixture got its 100 Gohm shunt on every node and its TAP pins at their code from t = 0. Each run is
+``signoff sim --samples 0`` of one bench, with the crossing added as a corner of a scratch configuration as above,
+and simulates the schematic cells around the extracted core. The wall times were taken with two of these runs
+side by side on a machine shared with other work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bench
+     - Figures
+     - Wall time
+   * - ss/wcs, 0 C, 2.625 V
+     - slopes
+     - vce_max_switch 1.506 V at the held carry switch ``xcarry_xq3n``, code 0 with every pin at 7 (1.482 V at
+       pin code 3), slope error 0.64 %, tail Vce 0.802 V, on-switch Vbc 0.107 V, 0 SOA counts, least margin 0.095 V
+     - 133 s
+   * - ss/wcs, 0 C, 2.625 V
+     - tap_weights
+     - tap_vce_max 1.510 V at the off device of every tap pair (``xtap_xq1n`` to ``xtap_xq3n``), code 0 with every
+       pin and TAP at 7 and the previous symbol at 3, tap weight error 0.45 %, 0 SOA counts, least margin 0.090 V
+     - 76 s
+   * - ss/wcs, 0 C, 2.625 V
+     - operating_point
+     - 0 failed settings, vce_max_switch 1.495 V at ``xbit0_xq1n`` (P0 to P3 = 7, 7, 0, 0, TAP = 4, code 0), and
+       1.495 V at ``xcarry_xq3n`` with every pin and TAP at 7, 0 SOA warnings
+     - 662 s
+   * - ss MOS, bcs HBT, typ RC, 27 C
+     - operating_point
+     - 2 failed settings of 12 (every pin and TAP at 1, and every pin and TAP at 5, code 0 in both),
+       vce_max_switch 1.399 V over the other ten at ``xbit0_xq1n`` (P0 to P3 = 7, 7, 0, 0, TAP = 4, code 0),
+       0 SOA warnings
+     - 737 s
+   * - ss MOS, bcs HBT, typ RC, 27 C
+     - burst
+     - 0 code errors, 683 mW, 0 SOA warnings
+     - 225 s
+   * - ss MOS, bcs HBT, typ RC, 27 C
+     - tap
+     - 0 tap errors (worst sample 0.45 LSB_se from its level), 690 mW, 0 SOA warnings
+     - 301 s
+
+The new replica took 23 mV off the held carry switch in the cold case (1.529 to 1.506 V with every pin at 7),
+which is not enough for the 1.5 V budget. The tap switches read as before. Their worst case comes when the tap
+pairs and the main code steer to the same output, so the off tap device's collector is the output that carries no
+current (code 0 with the previous symbol at 3 on the tap weight bench). Each setting of the operating point bench
+holds one static code, and its previous symbol is that same code, so the tap pairs always steer to the other
+output there. This is why that bench stays under the budget at this case. The linearity bench was not rerun.
+
+At ss MOS with bcs HBT both whole-circuit benches now solve at 27 C exactly, with the figures of the 27.1 C runs.
+The operating point is still marginal, though. In both failed settings the HBT self-heating limiter received NaN,
+gmin stepping and then source stepping failed (the bench's first failure line is "Warning: source stepping
+failed"), and the transient's own start stopped with 'timestep too small'.
+
 Cascodes on the column mirror outputs
 -------------------------------------
 
