@@ -616,7 +616,9 @@ Rerun on the build with the new carry hold and the shunt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The two open cases were run again on 2026-12-21, after the carry hold replica was rebuilt of the pre-driver's own
-units and the fixture got its 100 Gohm shunt on every node and its TAP pins at their code from t = 0. Each run is
+units, with a fixture that had a 100 Gohm shunt on every node and its TAP pins at their code from t = 0. That
+fixture change was not kept (operating point at every setting), and the operating point bench ran before it
+took a setting again with the sparse solver where KLU fails. Each run is
 ``signoff sim --samples 0`` of one bench, with the crossing added as a corner of a scratch configuration as above,
 and simulates the schematic cells around the extracted core. The wall times were taken with two of these runs
 side by side on a machine shared with other work.
@@ -665,10 +667,11 @@ current (code 0 with the previous symbol at 3 on the tap weight bench). Each set
 holds one static code, and its previous symbol is that same code, so the tap pairs always steer to the other
 output there. This is why that bench stays under the budget at this case. The linearity bench was not rerun.
 
-At ss MOS with bcs HBT both whole-circuit benches now solve at 27 C exactly, with the figures of the 27.1 C runs.
-The operating point is still marginal, though. In both failed settings the HBT self-heating limiter received NaN,
-gmin stepping and then source stepping failed (the bench's first failure line is "Warning: source stepping
-failed"), and the transient's own start stopped with 'timestep too small'.
+At ss MOS with bcs HBT both whole-circuit benches solved at 27 C exactly with that fixture, with the figures of
+the 27.1 C runs. The fixture as kept was not rerun there. The operating point is still marginal with KLU. In both
+failed settings the HBT self-heating limiter received NaN, gmin stepping and then source stepping failed (the
+bench's first failure line is "Warning: source stepping failed"), and the transient's own start stopped with
+'timestep too small', as at the sign-off corners before the sparse solver's second try.
 
 Cascodes on the column mirror outputs
 -------------------------------------
