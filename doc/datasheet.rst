@@ -517,10 +517,12 @@ Limitations
 - The clock ripple at a static code is 0.49 to 0.56 LSB against the design's own aim of 0.5 LSB.
 - The wiring of the drawn core stays above the plan's 25 mohm on the ladder nodes, the supply heads and the tail
   emitter joints. The simulated effect is at most 0.005 LSB of INL and 0.24 % of full scale.
-- At ss/wcs, 0 C and 2.625 V the held column-3 carry switch reaches 1.505 V of Vce at pin code 3 and 1.529 V with
-  every pin at 7 (PDK limit 1.6 V, design budget 1.5 V), and the macro draws 717 mW with every pin and TAP at 7.
-  At ff/bcs, 85 C and 2.625 V it draws 735 mW. The power limit is stated at typical.
-- At ss MOS with bcs HBT and typical RC at 27 C, the whole macro's operating point did not solve in the burst and
-  tap benches, which ran at 27.1 C.
+- At ss/wcs, 0 C and 2.625 V the held column-3 carry switch reaches 1.506 V of Vce with every pin at 7 and the
+  off tap switches 1.510 V with every pin and TAP at 7 (PDK limit 1.6 V, design budget 1.5 V; ``signoff sim``
+  runs of 2026-12-21, schematic cells around the extracted core). With every pin and TAP at 7 the macro draws
+  717 mW there and 735 mW at ff/bcs, 85 C and 2.625 V. The power limit is stated at typical.
+- At ss MOS with bcs HBT and typical RC at 27 C, KLU did not solve the whole macro's operating point at two of
+  the operating point bench's settings, and the burst and tap benches ran at 27.1 C. At the sign-off corners
+  every setting of that bench solves, with the sparse solver where KLU does not.
 - The clock receiver's transient operating point is sensitive. Every run of this build solved it, but a changed
   clock receiver should be checked at every corner.

@@ -4,6 +4,7 @@ import re
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model_bench
@@ -15,6 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "operating_point.sp"
 SETTING_LINE = re.compile(r"^\.param data_code=.*$", re.M)
 STOP_TIME = 300e-12
+# Three settings run side by side, one ngspice thread each, so that twelve settings one after another
+# do not set the wall time of a sign-off run.
+PARALLEL = 3
 
 # (P0, P1, P2, P3, TAP, data code)
 UNIFORM = [(pin, pin, pin, pin, pin, 0) for pin in range(8)]
@@ -112,6 +116,9 @@ def largest(results):
 
 
 def simulate(stem, folder, text):
+    """One ngspice run in a folder of its own, so that settings can run side by side."""
+    folder = folder / stem
+    folder.mkdir(exist_ok=True)
     path = folder / f"{stem}.sp"
     path.write_text(text)
     log_path = folder / f"{stem}.log"
@@ -125,8 +132,6 @@ def simulate(stem, folder, text):
         if not failure(log):
             raise
     vce, found = judge(log, log_path, output)
-    if vce is not None:
-        output.rename(folder / f"{stem}.txt")
     return log, vce, found
 
 
@@ -152,6 +157,12 @@ def solve(setting, folder, text):
     return f"{stem}_sparse", log, None, f"KLU: {found}; sparse: {again}", None
 
 
+def timed(function, *args):
+    begun = time.monotonic()
+    result = function(*args)
+    return time.monotonic() - begun, result
+
+
 def main(argv=None):
     parser = waves.Parser(description=__doc__)
     parser.parse_args(argv)
@@ -163,19 +174,20 @@ def main(argv=None):
 
     started = time.monotonic()
     solved, failed, warnings = [], [], 0
-    for setting in SETTINGS:
-        begun = time.monotonic()
-        run, log, vce, found, solver = solve(setting, folder, deck(template, setting))
-        seconds = time.monotonic() - begun
-        if vce is None:
-            failed.append(setting)
-            print(f"FAILED {describe(setting)} ({seconds:.0f} s): {found}", file=sys.stderr)
-            continue
-        warnings += soa.count(log, folder / f"{run}.log")
-        device, value = max(vce.items(), key=lambda item: item[1])
-        solved.append((setting, vce))
-        print(f"solved {describe(setting)} ({seconds:.0f} s, {solver}): largest switch Vce {value:.3f} V at {device}",
-              file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        runs = [(setting, pool.submit(timed, solve, setting, folder, deck(template, setting)))
+                for setting in SETTINGS]
+        for setting, future in runs:
+            seconds, (run, log, vce, found, solver) = future.result()
+            if vce is None:
+                failed.append(setting)
+                print(f"FAILED {describe(setting)} ({seconds:.0f} s): {found}", file=sys.stderr)
+                continue
+            warnings += soa.count(log, folder / run / f"{run}.log")
+            device, value = max(vce.items(), key=lambda item: item[1])
+            solved.append((setting, vce))
+            print(f"solved {describe(setting)} ({seconds:.0f} s, {solver}): largest switch Vce {value:.3f} V "
+                  f"at {device}", file=sys.stderr)
     print(f"{len(SETTINGS)} settings in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     figures = {"failed_settings": len(failed), "soa_warnings": warnings}
