@@ -25,13 +25,13 @@ bpin3_next pin3_next 0 v=3
 .control
 op
 
-* Steps are swept in fifths and read at the whole numbers. The inputs reach the next step at
-* four fifths and hold there, because the sweep extrapolates each point from the last two and
-* a trend carried into the next step's first point sends Newton off at slow_hot.
-dc vstep 0 63.05 0.2
+* Steps are swept in sixths and read at the whole numbers. The inputs move a fifth of the way at
+* each of five points and then hold for one, because the sweep extrapolates each point from the
+* last two, and a trend carried into the next step's first point sends Newton off.
+dc vstep 0 63.05 0.1666666666667
 
 * every node at every step for the SOA check, which reads the whole steps
-* Four decimals (0.1 mV) keep the table near 6 MB.
+* Four decimals (0.1 mV) keep the table near 10 MB.
 set wr_singlescale
 set wr_vecnames
 set digits = "$numdgt"
@@ -44,7 +44,7 @@ let vdiff = v(outp) - v(outn)
 echo "code vdiff" > linearity.txt
 let n = 0
 while n < 64
-let point = 5*n
+let point = 6*n
 let code = v(code_now)[point]
 let level = vdiff[point]
 echo "$&code $&level" >> linearity.txt

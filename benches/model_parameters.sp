@@ -64,7 +64,7 @@ bdrawn outn 0 i=1m*v(test)
 
 .control
 op
-dc vstep 0 76.05 0.2
+dc vstep 0 76.05 0.1666666666667
 
 * every point, ten digits; the bench reads the whole steps
 let whole = v(blend) lt 0.001

@@ -31,7 +31,7 @@ btapon3 tapon3 0 v=v(side_now)*(1-v(blend)) + v(side_next)*v(blend)
 
 .control
 op
-dc vstep 0 15.05 0.2
+dc vstep 0 15.05 0.1666666666667
 
 * every point, ten digits; the bench reads the whole steps
 let whole = v(blend) lt 0.001

@@ -24,7 +24,7 @@ bpin3_next pin3_next 0 v=v(set_next) < 0.5 ? 3 : (v(set_next) < 1.5 ? 0 : 5)
 
 .control
 op
-dc vstep 0 191.05 0.2
+dc vstep 0 191.05 0.1666666666667
 
 * every node at every step for the SOA check, which reads the whole steps
 * Four decimals (0.1 mV) keep the table near 40 MB.

@@ -11,12 +11,12 @@ iref 0 iref 200u
 rref iref 0 1meg
 cref iref 0 1p
 
-* sweep steps 0 to last_step, the inputs blend from step n to step n + 1 over the first four fifths
+* sweep steps 0 to last_step, the inputs blend from step n to step n + 1 over the first five sixths
 vstep step 0 0
 rstep step 0 1meg
 bnow now 0 v=floor(v(step)+1e-3)
 bnext next 0 v=min(v(now)+1, {last_step})
-bblend blend 0 v=min(1, 1.25*(v(step)-v(now)))
+bblend blend 0 v=min(1, 1.2*(v(step)-v(now)))
 
 * current-setting pins through 1 kohm, each column its own code
 bpin00 pin00 0 v={vdig}*((floor((v(pin0_now)+0.5)/1)-2*floor((v(pin0_now)+0.5)/2))*(1-v(blend)) + (floor((v(pin0_next)+0.5)/1)-2*floor((v(pin0_next)+0.5)/2))*v(blend))

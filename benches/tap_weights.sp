@@ -37,8 +37,8 @@ btapon3 tapon3 0 v=v(side_now)*(1-v(blend)) + v(side_next)*v(blend)
 .control
 op
 
-* Steps are swept in fifths and read at the whole numbers, as in the linearity bench.
-dc vstep 0 21.05 0.2
+* Steps are swept in sixths and read at the whole numbers, as in the linearity bench.
+dc vstep 0 21.05 0.1666666666667
 
 set wr_singlescale
 set wr_vecnames
@@ -51,14 +51,14 @@ let vdiff = v(outp) - v(outn)
 echo "code vdiff" > tap_main.txt
 let level = vdiff[0]
 echo "0 $&level" >> tap_main.txt
-let level = vdiff[5]
+let level = vdiff[6]
 echo "63 $&level" >> tap_main.txt
 
 echo "tap prev0 prev3" > tap_weights.txt
 let t = 0
 while t < 8
-let low = vdiff[5*(2 + 2*t)]
-let high = vdiff[5*(3 + 2*t)]
+let low = vdiff[6*(2 + 2*t)]
+let high = vdiff[6*(3 + 2*t)]
 echo "$&t $&low $&high" >> tap_weights.txt
 let t = t + 1
 end

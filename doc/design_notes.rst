@@ -1023,15 +1023,20 @@ npn13G2, whose terminals are all on VSS. Switching self-heating off on the dummi
 extracted netlist) removed the warnings but not the fall-backs (13 starts when that run was stopped), and a
 larger ``itl2`` or ``gmin`` did not remove them either.
 
-The sweeps now go in fifths. The inputs reach the next step at four fifths and the last fifth repeats it, so
-the first point of every step is predicted from two points with the same inputs. The linearity bench at slow_hot
-then falls back only at its first point, as before, with half the points (316 for 631) and the same INL, DNL and
-full scale to the last printed digit (``signoff sim``, 2026-12-21, schematic cells around the extracted core).
+The sweeps now go in sixths. The inputs move a fifth of the way at each of five points, as before, and the
+sixth point repeats the next step, so the first point of every step is predicted from two points with the same
+inputs. The linearity bench then sweeps 379 points for 631 and, at slow_hot, falls back only at its first point.
+It reads the same INL, DNL and full scale to the last printed digit at tt, slow_hot and fast_cold, and three
+mismatch samples at fast_cold fall back at most at their first point (``signoff sim``, 2026-12-21, schematic
+cells around the extracted core). A first try in fifths, moving a quarter of the way at each of four points,
+did the same at tt and slow_hot but fell back 13 to 17 times in every mismatch sample at fast_cold, which made
+those runs four times longer (a CI run of commit 83e8a9e, stopped for it), so a fifth stays the largest move.
 
 The benches that switch pin codes or tap codes still fall back at slow_hot. Counting every start of gmin
-stepping, the operating point and the first point included, the tap weight bench at slow_hot starts 23 times in
+stepping, the operating point and the first point included, the tap weight bench at slow_hot starts 15 times in
 22 steps (29 times with the sweep in tenths). The tap reference and tails alone, swept through every TAP code at
-slow_hot, start only for the operating point and the first point. The whole bench starts 9 times with the tap
+slow_hot, start only for the operating point and the first point. Swept in fifths, the whole bench started 23
+times, 9 times with the tap
 pairs' sides held and 19 times with the TAP code held, so the tap pairs' switching and the units' switching both
 take part. Stepping the pin and tap bits at the first point of each step instead of blending them had started
 19 times when we stopped that run. All of these were scratch edits of the bench's run deck (``ngspice`` on the
