@@ -23,8 +23,6 @@ bpin3_next pin3_next 0 v=3
 .save nointernals
 
 .control
-op
-
 * Steps are swept in sixths and read at the whole numbers. The inputs move a fifth of the way at
 * each of five points and then hold for one, because the sweep extrapolates each point from the
 * last two, and a trend carried into the next step's first point sends Newton off.

@@ -63,7 +63,6 @@ bdrawn outn 0 i=1m*v(test)
 .save nointernals
 
 .control
-op
 dc vstep 0 76.05 0.1666666666667
 
 * every point, ten digits; the bench reads the whole steps

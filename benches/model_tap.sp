@@ -30,7 +30,6 @@ btapon3 tapon3 0 v=v(side_now)*(1-v(blend)) + v(side_next)*v(blend)
 .save nointernals
 
 .control
-op
 dc vstep 0 15.05 0.1666666666667
 
 * every point, ten digits; the bench reads the whole steps

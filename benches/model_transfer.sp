@@ -23,7 +23,6 @@ bpin3_next pin3_next 0 v=v(set_next) < 0.5 ? 3 : (v(set_next) < 1.5 ? 0 : 5)
 .save nointernals
 
 .control
-op
 dc vstep 0 191.05 0.1666666666667
 
 * every node at every step for the SOA check, which reads the whole steps

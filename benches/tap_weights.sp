@@ -35,8 +35,6 @@ btapon3 tapon3 0 v=v(side_now)*(1-v(blend)) + v(side_next)*v(blend)
 .save nointernals
 
 .control
-op
-
 * Steps are swept in sixths and read at the whole numbers, as in the linearity bench.
 dc vstep 0 21.05 0.1666666666667
 
