@@ -140,7 +140,7 @@ RSTN release        at least 2 ns after and 5 ns before any SCLK or CSN edge
 Results
 -------
 
-Every figure below comes from the CI run of commit 1911cef (``.ci/run`` on a clean clone, 2026-12-20) unless its
+Every figure below comes from the CI run of commit 2c643f6 (``.ci/run`` on a clean clone, 2026-12-21) unless its
 row says otherwise. The whole-circuit and static benches simulate the leaf cells from their schematics around
 the drawn core, whose switch quads, tap quad and ladders come from the capacitance-only extraction of its layout,
 with the floorplan's estimated wiring loads between them. The model rows compare the real-number model with those
@@ -169,10 +169,10 @@ that commit because the design's own ripple row (0.5 LSB) is still missed at thr
      - whole circuit
    * - inl
      - linearity inl_lsb, LSB
-     - 0.24
-     - 0.22
-     - 0.25
-     - 0.24
+     - 0.32
+     - 0.29
+     - 0.34
+     - 0.32
      - at most 0.5
      - static bench
    * - dnl
@@ -209,7 +209,7 @@ that commit because the design's own ripple row (0.5 LSB) is still missed at thr
      - whole circuit
    * - power
      - transfer power_mw, mW
-     - 617
+     - 616
      - 
      - 
      - 
@@ -294,7 +294,7 @@ bench reads each tap pair's step above its bleed at TAP = 1 to 7 against the mea
      - tap tap_worst_lsb, LSB_se
      - 0.49
      - 0.74
-     - 0.80
+     - 0.81
      - 0.51
      - 
      - whole circuit
@@ -347,7 +347,7 @@ been rerun on this build, and the others from the CI run.
      - fast_cold
      - Source
    * - Supply power, every pin at 3, TAP = 0, mW
-     - 617
+     - 616
      - 
      - 
      - 

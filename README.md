@@ -28,24 +28,23 @@ by the 3-bit code TAP from 0 (off) to 7, so the output is y[n] = x[n] - c x[n-1]
 
 ## Results
 
-The figures below come from the CI run of commit 1911cef (`.ci/run` on a clean clone, 2026-12-20) unless a row
+The figures below come from the CI run of commit 2c643f6 (`.ci/run` on a clean clone, 2026-12-21) unless a row
 says otherwise. Every transistor row simulates the leaf cells from their schematics (netlisted by xschem) around
 the drawn core, whose switch quads, tap quad and ladders come from the capacitance-only extraction of its layout,
 with the estimated wiring loads of the floorplan on the lines between them. The model rows compare the
 real-number model with those transistors at the same corner, and the register rows come from Icarus and the stock
-OpenROAD flow. The limits are the specification's. `signoff run` printed SIGNOFF PASS for the core and SIGNOFF
-OPEN for the macro, whose one failing row, the own ripple row, stands in signoff/pending. The CI run of commit
-94e71ec, which adds the retiming slice's configuration, printed the same macro table to the last digit and
-SIGNOFF PASS for the slice. The full table is written into `build/signoff/twill_ladder/spec/table.md`, and the
-datasheet (`doc/datasheet.rst`) gives the same figures for a user of the macro.
+OpenROAD flow. The limits are the specification's. `signoff run` printed SIGNOFF PASS for the core and the retiming
+slice and SIGNOFF OPEN for the macro, whose one failing row, the own ripple row, stands in signoff/pending. The
+full table is written into `build/signoff/twill_ladder/spec/table.md`, and the datasheet (`doc/datasheet.rst`)
+gives the same figures for a user of the macro.
 
 | Row | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
 | function_typ, function | transfer code_errors | 0 | 0 | 0 | 0 | 0 |
-| power | transfer power_mw, every pin at 3, TAP = 0 | 617 | | | | at most 700, at tt |
+| power | transfer power_mw, every pin at 3, TAP = 0 | 616 | | | | at most 700, at tt |
 | sfdr | spectrum sfdr_dbc | 43.9 | 43.1 | 41.1 | 45.8 | at least 38 (stretch 45) |
 | | spectrum ideal_sfdr_dbc | 45.7 | 45.7 | 45.7 | 45.7 | |
-| inl | linearity inl_lsb, worst of 20 samples | 0.24 | 0.22 | 0.25 | 0.24 | at most 0.5 |
+| inl | linearity inl_lsb, worst of 20 samples | 0.32 | 0.29 | 0.34 | 0.32 | at most 0.5 |
 | dnl | linearity dnl_lsb, worst of 20 samples | 0.17 | 0.15 | 0.19 | 0.17 | at most 0.5 |
 | fullscale | linearity fullscale_vppd | 0.900 | 0.908 | 0.999 | 0.804 | at least 0.7 |
 | slopes | slopes slope_error_pct | 0.58 | 0.74 | 1.09 | 0.56 | at most 3 |
@@ -60,62 +59,70 @@ datasheet (`doc/datasheet.rst`) gives the same figures for a user of the macro.
 | burst_function (own) | burst code_errors, every pin at 7 | 0 | | | | 0, at tt |
 | burst_power (own) | burst power_mw, every pin at 7, TAP = 0 | 679 | | | | at most 700, at tt |
 | tap_function (own) | tap tap_errors, every pin and TAP at 7 | 0 | 0 | 0 | 0 | 0 |
-| | tap tap_worst_lsb, LSB_se | 0.49 | 0.74 | 0.80 | 0.51 | |
+| | tap tap_worst_lsb, LSB_se | 0.49 | 0.74 | 0.81 | 0.51 | |
 | tap_power (own) | tap power_mw, every pin and TAP at 7 | 686 | | | | at most 700, at tt |
 | tap_weights (own) | tap_weights tap_error_pct | 0.40 | 0.46 | 1.02 | 0.18 | at most 3 |
+| operating_point (own) | operating_point failed_settings, 12 pin, TAP and code settings | 0 | 0 | 0 | 0 | 0 |
 | ripple (own) | transfer ripple_lsb at static code 63 | 0.49 | 0.56 | 0.51 | 0.50 | at most 0.5 (open) |
-| switch_vce (own) | linearity vce_max_switch, V | 1.42 | 1.50 | 1.43 | 1.39 | at most 1.5 |
+| switch_vce (own) | linearity vce_max_switch, pin code 3, V | 1.40 | 1.45 | 1.39 | 1.37 | at most 1.5 |
+| switch_vce_pins (own) | slopes vce_max_switch, pin codes 0 to 7, V | 1.42 | 1.48 | 1.42 | 1.39 | at most 1.5 |
+| switch_vce_settings (own) | operating_point vce_max_switch, V | 1.41 | 1.47 | 1.42 | 1.38 | at most 1.5 |
 | switch_vbc (own) | slopes vbc_on_max, V | 0.14 | 0.13 | 0.29 | 0.11 | at most 0.31 |
-| tail_vce (own) | slopes tail_vce_min, V | 0.76 | 0.54 | 0.60 | 0.96 | at least 0.4 |
+| tail_vce (own) | slopes tail_vce_min, V | 0.79 | 0.58 | 0.64 | 0.97 | at least 0.4 |
 | encoder_headroom (own) | encoder tail_drain_min_v, V | | 0.47 | | | at least 0.4, at slow_cold |
 | netlist_bench, netlist_reset (own) | flow netlist_failures, netlist_unknown_outputs | 0, 0 | | | | 0 |
 | soa_* (own) | SOA counts of every bench | 0 | 0 | 0 | 0 | 0 |
 | | transfer latency_cycles | 1.44 | 1.50 | 1.56 | 1.36 | |
 | core_fullscale | core_static fullscale_vppd, extracted core alone | 0.883 | 0.888 | 0.971 | 0.794 | at least 0.7 |
+| slice_function | slice_retime bit_errors, extracted slice alone | 0 | 0 | 0 | 0 | 0 |
 
 The SOA rows of the transient benches count the PDK's SOA messages, and those of the linearity, slopes, model and
 tap weight benches read every MOS and HBT terminal voltage at the solved points against the PDK's limits, with the
 tap off in all but the tap weight bench. The largest INL and DNL of the 20 mismatch samples at each corner are
-shown. The clock ripple was cut from 1.24 to 1.49 LSB to 0.49 to 0.56 LSB by a resistor between each slave
-latch's and pre-driver's tail and its NMOS, and its own row is still missed by up to 0.06 LSB after three
-recorded attempts (design notes, clock ripple). The largest switch Vce, that of the held column-3 carry switch,
-rose from 1.48 to 1.496 V at slow_cold with the carry hold's replica levels. The tap bench's figure tap_worst_lsb
-is the largest distance of a sample from its expected level, against one LSB_se for an error. The power figures
-with every pin at 3 and 7 and the tap off and on are 617, 679 and 686 mW at tt. SFDR at slow_hot is 4.6 dB below
-the ideal sequence's figure, because the extracted ladder nodes settle more slowly (design notes, ladder node
-capacitance of the drawn core). The planted faults (bias_reference on the slopes and on the model's own slope
-row, retime_in_phase on the burst bench, tap_bypassed on the tap bench at tt, cfg_order on the logic bench, and
-ladder_short on the core's LVS) were all caught in the same run. The retime_in_phase patch has since been changed
-to keep the flop's light master latch, so that only its clock order differs, and the burst bench then read 16
-code errors at tt (`signoff sim ... burst --samples 0`, schematic, outside CI). The model's own slope and tap
-figures came from the model bench in that CI run. They now come from the model_parameters bench, which printed
-the same figures to the last digit at tt (`signoff sim ... --samples 0`, schematic, outside CI). The crossed
-corners were run once outside CI (design notes, crossed corners), and two of their cases stand in signoff/pending.
+shown. The worst INL rose from 0.22 to 0.25 LSB to 0.29 to 0.34 LSB since the CI run of commit 1911cef. The
+rebuilt carry hold added 28 instances, which moves the fixed-seed mismatch draws of the devices after it, and no
+run separated that from the other changes. The operating point bench solves the whole macro at every pin code with
+TAP at the same code and at four mixed settings (design notes, operating point at every setting). One setting,
+every pin and TAP at 7 at tt, was solved by the sparse solver after KLU failed, as the bench allows. The held
+column-3 carry switch sets the largest switch Vce at slow_cold, 1.48 V with every pin at 7, since its replica was
+built of the pre-driver's own resistor units (it read 1.519 V before). The clock ripple was cut from 1.24 to 1.49
+LSB to 0.49 to 0.56 LSB by a resistor between each slave latch's and pre-driver's tail and its NMOS, and its own
+row is still missed by up to 0.06 LSB after three recorded attempts (design notes, clock ripple). The tap bench's
+figure tap_worst_lsb is the largest distance of a sample from its expected level, against one LSB_se for an
+error, and at fast_cold its operating point converged only through ngspice's transient fall-back, which signoff
+notes. The power figures with every pin at 3 and 7 and the tap off and on are 616, 679 and 686 mW at tt. SFDR at
+slow_hot is 4.7 dB below the ideal sequence's figure, because the extracted ladder nodes settle more slowly
+(design notes, ladder node capacitance of the drawn core). The planted faults (bias_reference on the slopes row
+and on the model's own slope row, retime_in_phase on the burst bench, tap_bypassed on the tap bench at tt,
+cfg_order on the logic bench, and ladder_short on the core's LVS) were all caught in the same run. The crossed
+corners were run outside CI (design notes, crossed corners), and two of their cases stand in signoff/pending.
 
 ## Run time
 
-Each whole-circuit run takes about 5 to 7 minutes with one ngspice thread on an unshared machine. The times below
-are the wall times of each run in the CI run above, where CI's runs shared the 8 cores with up to four runs of
-other work (the crossed corners and the retiming slice) for its first 25 minutes. The macro's main phase took
-37 minutes and its faults 15 minutes, most of that the bias fault's rerun of the model bench, and the whole run
-54 minutes. The CI run of 94e71ec, which shared the machine with two SFDR sweep runs, took 46 minutes, and the
-CI run of cdb98ca, alone on the machine, 41 minutes (the macro's main phase 24 minutes, its faults 14 minutes),
-with the same figures. The bias fault on the model's own slope row now reruns the model_parameters bench, which
-took 154 s at tt with the fault applied, against 402 s for the whole model bench before the split (`signoff sim`,
-one run each on a machine shared with other work, outside CI).
+Each whole-circuit run takes about 12 to 18 minutes with one ngspice thread while eight runs share the machine.
+The CI run above took 59 minutes on 8 cores, unshared: 47 minutes for the macro's main phase, beside which the
+core and the retiming slice were signed off, and 11 minutes for its faults. That misses the 45-minute target that
+leaves room for the interleave variant (signoff/pending). The longest parts are the static benches that switch pin or tap codes at slow_hot
+(the model bench 1014 s, the model_parameters bench 677 s, twice, once for the bias fault), whose sweeps still fall
+back on gmin stepping there (design notes, static sweeps at slow_hot). The table gives the wall time of each run
+in that CI run, from its run folder's first and last files. The linearity bench gives the mean and the longest of
+its 20 mismatch samples at each corner, and the operating point bench its whole run of 12 settings, three at a
+time.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| transfer | 660 s | 734 s | 511 s | 743 s |
-| spectrum | 512 s | 630 s | 445 s | 624 s |
-| burst | 128 s | | | |
-| tap | 146 s | 161 s | 132 s | 158 s |
-| tap_weights | 24 s | 34 s | 488 s | 25 s |
-| linearity, nominal run | 75 s | 76 s | 93 s | 65 s |
-| slopes | 65 s | 69 s | 105 s | 54 s |
-| model | 189 s | 226 s | 900 s | 206 s |
-| encoder | | 113 s | | |
-| flow | 242 s | | | |
+| transfer | 775 s | 878 s | 698 s | 879 s |
+| spectrum | 700 s | 1075 s | 628 s | 1030 s |
+| burst | 265 s | | | |
+| tap | 188 s | 224 s | 181 s | 251 s |
+| tap_weights | 33 s | 43 s | 442 s | 33 s |
+| linearity, mean and longest sample | 90, 162 s | 57, 65 s | 79, 100 s | 70, 91 s |
+| slopes | 58 s | 65 s | 92 s | 57 s |
+| model | 245 s | 276 s | 1014 s | 243 s |
+| model_parameters | 93 s | 118 s | 677 s | 95 s |
+| operating_point | 533 s | 419 s | 385 s | 333 s |
+| encoder | | 167 s | | |
+| flow | 343 s | | | |
 
 ## Drawn core
 
@@ -136,7 +143,7 @@ retime_slice by `layout/slice.tcl`, in one row of 388 by 46 um with the clock en
 `signoff/slice.toml` runs its DRC, LVS and capacitance-only extraction with its own row, slice_function: the
 extracted slice, clocked at 10 GHz through the clock receiver and one buffer, retimes a 64-bit pattern into one
 switch pair over its tails while its slave port loads a tap latch, and must make no bit error at any corner
-(`benches/slice_retime.sp`). In the CI run of 94e71ec it made none, with latencies of 41.3, 46.2, 50.2 and 34.7 ps
+(`benches/slice_retime.sp`). In the CI run of 2c643f6 it made none, with latencies of 41.3, 46.2, 50.2 and 34.7 ps
 at tt, slow_cold, slow_hot and fast_cold (extracted slice). The macro's whole-circuit rows do not use the drawn
 slice yet and still simulate the flops from their schematics (signoff/pending).
 
