@@ -1076,5 +1076,9 @@ failing tt and fast_cold decks again with these changes, one at a time (scratch 
 
 The bench therefore keeps KLU and the shunt for speed and runs a setting again with the sparse solver when KLU
 cannot solve it, so that only a point that neither solver finds counts as unsolved, and the run's output names
-the solver of every setting. The transient benches keep their TAP pins at 0 for the first 200 ps, because the
-tap bench with TAP at 7 from the start did not solve its first operating point with KLU and the shunt at tt.
+the solver of every setting. In the CI run of commit 2c643f6 every setting solved at every corner, all with KLU
+but every pin and TAP at 7 at tt, which the sparse solver solved in 404 s, and the largest switch Vce was 1.47 V,
+the held carry switch at slow_cold with every pin and TAP at 7. The transient benches keep their TAP pins at 0 for
+the first 200 ps, because the tap bench with TAP at 7 from the start did not solve its first operating point with
+KLU and the shunt at tt. In that CI run the tap bench at fast_cold still reached its operating point only through
+ngspice's transient fall-back, which signoff notes, and then made no tap error.
