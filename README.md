@@ -102,7 +102,9 @@ corners were run outside CI (design notes, crossed corners), and two of their ca
 Each whole-circuit run takes about 12 to 18 minutes with one ngspice thread while eight runs share the machine.
 The CI run above took 59 minutes on 8 cores, unshared: 47 minutes for the macro's main phase, beside which the
 core and the retiming slice were signed off, and 11 minutes for its faults. That misses the 45-minute target that
-leaves room for the interleave variant (signoff/pending). The longest parts are the static benches that switch pin or tap codes at slow_hot
+leaves room for the interleave variant (signoff/pending). The CI run of commit 72c3640, whose static benches no
+longer solve a separate operating point before their sweeps, printed the same figures to the last digit and took
+61 minutes (main phase 49, faults 11). The longest parts are the static benches that switch pin or tap codes at slow_hot
 (the model bench 1014 s, the model_parameters bench 677 s, twice, once for the bias fault), whose sweeps still fall
 back on gmin stepping there (design notes, static sweeps at slow_hot). The table gives the wall time of each run
 in that CI run, from its run folder's first and last files. The linearity bench gives the mean and the longest of
