@@ -15,10 +15,8 @@ twill-ladder operating point: the whole macro at one static code, each column's 
 .option warn=1 maxwarns=50
 * KLU factors the flattened macro about three times faster than the default sparse solver
 .option klu
-* Every node gets 100 Gohm to ground. Without it KLU could not factor the matrix during gmin and
-* source stepping at some settings, and not even from the solved point, because the internal nodes
-* of the dummy and switched-off HBTs have no other DC path (design notes, operating point at every
-* setting). It draws at most 26 pA from any node.
+* Every node gets 100 Gohm to ground, with which KLU solved operating points that it failed without
+* it (design notes, operating point at every setting). It draws at most 26 pA from any node.
 .option rshunt=1e11
 * the PDK's MOS models report their SOA limits only with this switch
 .param SWSOA=1
