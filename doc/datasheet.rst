@@ -25,16 +25,16 @@ carries a unit current I_k = I_nom (5 + P_k)/8 with I_nom = 2.3 mA, so P_k = 3 i
 Ports
 -----
 
-========================= ========= ============================== =====================================================
+========================= ========= ============================== ===================================================================================
 Port                      Direction Level                          Notes
-========================= ========= ============================== =====================================================
+========================= ========= ============================== ===================================================================================
 VCC, VSS                  supply    2.375 to 2.625 V, 0 V          one analog supply, 0 to 85 C
 D5P/D5N .. D0P/D0N        in        CML, high VCC, low VCC - 0.3 V 10 Gb/s, captured on the rising CKP - CKN crossing
 CKP, CKN                  in        CML, 300 mV per side           10 GHz, terminated 50 ohm to VCC on chip
-IREF                      in        about 1.2 V                    200 uA sunk from an external reference
-OUTP, OUTN                out       VCC - 0.05 to VCC - 0.91 V     each into 50 ohm to VCC, with up to 100 fF of pad
+IREF                      in        current input                  200 uA sunk from an external reference
+OUTP, OUTN                out       VCC - 0.91 V up to VCC         each into 50 ohm to VCC, with up to 100 fF of pad; code steps overshoot VCC briefly
 SCLK, SDI, CSN, RSTN, SDO logic     1.2 V CMOS                     configuration register twill_cfg, SPI mode 0
-========================= ========= ============================== =====================================================
+========================= ========= ============================== ===================================================================================
 
 The current-setting pins P0..P3 and the tap code TAP are internal and are driven by twill_cfg. After reset every
 column is at P = 3 and the tap is off (TAP = 0).

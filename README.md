@@ -156,10 +156,10 @@ slice yet and still simulate the flops from their schematics (signoff/pending).
 | VCC, VSS | supply | 2.375 to 2.625 V, 0 V | one analog supply |
 | D5P/D5N .. D0P/D0N | in | CML, high VCC, low VCC - 0.3 V | 10 Gb/s, captured on the rising CKP - CKN crossing |
 | CKP, CKN | in | CML, 300 mV per side | 10 GHz, 50 ohm to VCC on chip |
-| IREF | in | about 1.2 V | 200 uA sunk from an external reference |
+| IREF | in | current input | 200 uA sunk from an external reference |
 | P0..P3[2:0] | in | 1.2 V CMOS | static, I_k = I_nom (5 + P_k)/8, nominal code 3 |
 | TAP[2:0] | in | 1.2 V CMOS | static, tap unit I_nom TAP/16, reset code 0 (tap off) |
-| OUTP, OUTN | out | VCC - 0.05 to VCC - 0.91 V | each into 50 ohm to VCC |
+| OUTP, OUTN | out | VCC - 0.91 V up to VCC | each into 50 ohm to VCC; code steps overshoot VCC briefly |
 | SCLK, SDI, CSN, RSTN, SDO | twill_cfg | 1.2 V CMOS | SPI mode 0, 15-bit word loaded on CSN rising (configuration register) |
 
 ## Data timing at the pins
@@ -192,8 +192,8 @@ column to pin code 3 and TAP to 0 (tap off), and clears the shift register, the 
 TAP = 5 with (P0, P1, P2, P3) = (0, 7, 3, 5) is sent as 101 101 011 111 000.
 
 The register held 12 bits before the tap was added. A 12-bit frame of that earlier word is now a short frame
-and leaves every pin unchanged, so a host must send the tap field as well. TAP drives the tap input of the
-real-number model, and the tap's transistor circuit is not yet part of the macro.
+and leaves every pin unchanged, so a host must send the tap field as well. TAP drives the tap pairs of the
+macro and the tap input of the real-number model.
 
 | Bits | Field | Reset |
 |---|---|---|
