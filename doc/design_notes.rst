@@ -235,6 +235,27 @@ lumped model of that return gave a full scale 32 % low, 0.48 LSB of INL and 0.62
 capacitance-only extraction would show. The feet now return through Metal1 strips, a Metal3 plate per tail row
 and TopMetal straps over all five quads.
 
+Wide-line spacing of the drawn core
+-----------------------------------
+
+Three spacing rules of the kit's rule deck grow with the width and run of a line. On Metal1, a line wider
+than 0.3 um needs 0.22 um over a run of more than 1 um (M1.e), and one wider than 10 um needs 0.6 um over
+more than 10 um (M1.f). On TopMetal2, a line wider than 5 um needs 5 um over more than 50 um (TM2.bR, a
+recommended rule). The core keeps them in three places:
+
+* Each tail row's supply strip keeps 0.3 um from the collector plates of the tails below it.
+* The junction stacks of the p0 and n0 trunks stay on their node plates where the TopMetal1 trunk overhangs
+  the plate, so their Metal1 keeps 0.7 um from the supply plate of the next column.
+* Where two supply straps run side by side, on the ladder and over the quads, their TopMetal2 is narrower than
+  their TopMetal1, so it keeps 5 um apart. TopMetal1 keeps 2 or 2.2 um.
+
+The sign-off command runs the kit's KLayout deck, which does not report these three rules. It measures a
+line's wide part against the whole layer with KLayout's shielding on, and the line's own edges lie on those of
+its wide part. In scratch runs on a core that broke all three, the deck's form of the check found nothing and
+the same check with shielding off found 60 M1.e, 2 M1.f and 5 TM2.bR places. The latter finds none on the present
+core, and none for the wide-line rules of Metal2 to Metal5 (Mn.e and Mn.f) on the core or the retiming slice.
+That scratch check is kept outside the project, and CI does not run it.
+
 Ladder and emitter wiring resistance
 ------------------------------------
 

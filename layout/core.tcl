@@ -69,7 +69,7 @@ proc junction_y {junction} {
 }
 
 # heads of one net at one junction share a plate where they touch or sit in the next column
-set reach [dict create]
+set plates [dict create]
 foreach side {p n} {
     foreach {name row column top bottom} $units {
         set x [unit_x $side $column]
@@ -79,8 +79,8 @@ foreach side {p n} {
             set left $x
             set right [expr {$x + 8}]
             set apart {}
-            if {[dict exists $reach $key]} {
-                foreach span [dict get $reach $key] {
+            if {[dict exists $plates $key]} {
+                foreach span [dict get $plates $key] {
                     lassign $span other_left other_right
                     if {$other_left > $right + 0.75 || $other_right < $left - 0.75} {
                         lappend apart $span
@@ -90,13 +90,25 @@ foreach side {p n} {
                     }
                 }
             }
-            dict set reach $key [linsert $apart end [list $left $right]]
+            dict set plates $key [linsert $apart end [list $left $right]]
         }
     }
 }
 
+# the plate span of one side and junction that holds x
+proc plate_under {side junction x} {
+    dict for {key spans} $::plates {
+        lassign $key plate_side plate_junction
+        if {$plate_side ne $side || $plate_junction != $junction} continue
+        foreach span $spans {
+            if {$x >= [lindex $span 0] && $x <= [lindex $span 1]} { return $span }
+        }
+    }
+    error "no plate under x = $x at junction $junction on side $side"
+}
+
 # the three-head nodes get Metal2 and Metal3 over their plates as well
-dict for {key spans} $reach {
+dict for {key spans} $plates {
     lassign $key side junction net
     lassign [junction_y $junction] bottom top
     foreach span $spans {
@@ -124,21 +136,41 @@ rect metal1 [expr {$centre - 0.4}] $bus_bottom [expr {$centre + 0.4}] [expr {$no
 # Supply bus: Metal1 to Metal5 farms over the top bus, the plates over the dummies above R7 and
 # the bottom plates of R5, tied by two TopMetal1 and TopMetal2 straps a side (A over the R5
 # column, B over the centre). Every strap and plate stays under 30 um wide, so none needs slits.
+# TopMetal1 straps keep 2 um or more apart. The TopMetal2 straps are narrower on their inner edges, so they
+# keep 5 um apart (TM2.bR: 5 um beside a line wider than 5 um over a run of more than 50 um).
 set farm_top [expr {[row_y 0] + 28.5}]
 set bottom_top [expr {[row_y [expr {$rows - 1}]] + 7.6}]
 stack 5 [expr {$spine_left + 0.3}] [expr {$top_bottom + 0.3}] [expr {$spine_right - 0.3}] [expr {$top_top - 0.3}]
+# side, strap: TopMetal1 span, TopMetal2 span
+set supply_straps [dict create]
+
+# the bridge joins A and B at the bottom, on each metal (0 TopMetal1, 1 TopMetal2) as far as its straps reach
+proc bridge_span {side index} {
+    set a [lindex [dict get $::supply_straps $side a] $index]
+    set b [lindex [dict get $::supply_straps $side b] $index]
+    return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
+}
 foreach side {p n} {
     if {$side eq "p"} {
         set plate [list [expr {$spine_left + 0.3}] [expr {$origin_p + 7.7}]]
         set notch [list [expr {[unit_x p 4] + 0.3}] [expr {$centre - 0.7}]]
-        set strap_a [list [expr {$spine_left + 0.2}] [expr {$origin_p + 8.5}]]
-        set strap_b [list [expr {$origin_p + 10.5}] [expr {$centre - 1.1}]]
+        dict set supply_straps $side a [list \
+            [list [expr {$spine_left + 0.2}] [expr {$origin_p + 8.5}]] \
+            [list [expr {$spine_left + 0.2}] [expr {$origin_p + 7.0}]]]
+        dict set supply_straps $side b [list \
+            [list [expr {$origin_p + 10.5}] [expr {$centre - 1.1}]] \
+            [list [expr {$origin_p + 12.0}] [expr {$centre - 2.5}]]]
     } else {
         set plate [list [expr {[unit_x n 0] + 0.3}] [expr {$spine_right - 0.3}]]
         set notch [list [expr {$centre + 0.7}] [expr {[unit_x n 4] + 7.7}]]
-        set strap_a [list [expr {2 * $centre - $origin_p - 8.5}] [expr {$spine_right - 0.2}]]
-        set strap_b [list [expr {$centre + 1.1}] [expr {2 * $centre - $origin_p - 10.5}]]
+        dict set supply_straps $side a [list \
+            [list [expr {2 * $centre - $origin_p - 8.5}] [expr {$spine_right - 0.2}]] \
+            [list [expr {2 * $centre - $origin_p - 7.0}] [expr {$spine_right - 0.2}]]]
+        dict set supply_straps $side b [list \
+            [list [expr {$centre + 1.1}] [expr {2 * $centre - $origin_p - 10.5}]] \
+            [list [expr {$centre + 2.5}] [expr {2 * $centre - $origin_p - 12.0}]]]
     }
+    set strap_b [lindex [dict get $supply_straps $side b] 0]
     lassign $plate left right
     stack 5 $left [expr {$bus_bottom + 0.3}] $right $bottom_top
     rect metal5 [expr {$left - 0.1}] [expr {$bus_bottom + 0.2}] [expr {$right + 0.1}] [expr {$top_top - 0.2}]
@@ -150,18 +182,18 @@ foreach side {p n} {
     set right [expr {min($right, [lindex $strap_b 1]) - 0.6}]
     rect via5 $left [expr {$notch_bottom + 0.8}] $right [expr {$farm_top - 0.5}]
 
-    foreach strap [list $strap_a $strap_b] {
-        lassign $strap left right
-        foreach layer {metal6 metal7} {
-            rect $layer $left [expr {$bus_bottom + 0.2}] $right [expr {$top_top - 0.2}]
-        }
+    foreach strap {a b} {
+        lassign [dict get $supply_straps $side $strap] lower upper
+        lassign $lower left right
+        rect metal6 $left [expr {$bus_bottom + 0.2}] $right [expr {$top_top - 0.2}]
         rect via5 [expr {$left + 0.6}] [expr {$farm_top + 0.5}] [expr {$right - 0.6}] [expr {$top_top - 0.8}]
+        lassign $upper left right
+        rect metal7 $left [expr {$bus_bottom + 0.2}] $right [expr {$top_top - 0.2}]
         rect via6 [expr {$left + 0.6}] [expr {$bus_bottom + 0.8}] [expr {$right - 0.6}] [expr {$top_top - 0.8}]
     }
-    set bridge_left [expr {min([lindex $strap_a 0], [lindex $strap_b 0])}]
-    set bridge_right [expr {max([lindex $strap_a 1], [lindex $strap_b 1])}]
-    foreach layer {metal6 metal7} {
-        rect $layer $bridge_left [expr {$bus_bottom + 0.2}] $bridge_right [expr {$bus_bottom + 8.0}]
+    foreach layer {metal6 metal7} index {0 1} {
+        lassign [bridge_span $side $index] left right
+        rect $layer $left [expr {$bus_bottom + 0.2}] $right [expr {$bus_bottom + 8.0}]
     }
 }
 port_label vcc metal1 [expr {$centre - 20}] [expr {$top_top - 6}] [expr {$centre + 20}] [expr {$top_top - 1}]
@@ -231,21 +263,21 @@ foreach {net top_x top_width x width junction served} $trunks {
     # Erasing a TopVia leaves holes in both its metals, so the strap metals are painted back
     # over the margin before TopMetal1 itself is cleared.
     if {$side eq "p"} {
-        set strap_span [list [expr {$origin_p + 10.5}] [expr {$centre - 1.1}]]
         set notch_span [list [expr {[unit_x p 4] + 0.2}] [expr {$centre - 0.6}]]
-        set bridge_span [list [expr {$spine_left + 0.2}] [expr {$centre - 1.1}]]
     } else {
-        set strap_span [list [expr {$centre + 1.1}] [expr {$centre - $origin_p + $centre - 10.5}]]
         set notch_span [list [expr {$centre + 0.6}] [expr {[unit_x n 4] + 7.8}]]
-        set bridge_span [list [expr {$centre + 1.1}] [expr {$spine_right - 0.2}]]
     }
     set margin_left [expr {$clear_left - 0.6}]
     set margin_right [expr {$clear_right + 0.6}]
     set margin_top [expr {$clear_top + 0.6}]
-    foreach {span layers y1 y2} [list \
-        $strap_span {metal6 metal7} [expr {$bus_bottom + 0.2}] [expr {$top_top - 0.2}] \
-        $bridge_span {metal6 metal7} [expr {$bus_bottom + 0.2}] [expr {$bus_bottom + 8.0}] \
-        $notch_span {metal5} [expr {$notch_bottom + 0.2}] [expr {$farm_top + 0.1}]] {
+    set repaint {}
+    foreach layer {metal6 metal7} index {0 1} {
+        lappend repaint [lindex [dict get $supply_straps $side b] $index] $layer \
+            [expr {$bus_bottom + 0.2}] [expr {$top_top - 0.2}] \
+            [bridge_span $side $index] $layer [expr {$bus_bottom + 0.2}] [expr {$bus_bottom + 8.0}]
+    }
+    lappend repaint $notch_span metal5 [expr {$notch_bottom + 0.2}] [expr {$farm_top + 0.1}]
+    foreach {span layers y1 y2} $repaint {
         set left [expr {max([lindex $span 0], $margin_left)}]
         set right [expr {min([lindex $span 1], $margin_right)}]
         set top [expr {min($y2, $margin_top)}]
@@ -285,15 +317,24 @@ foreach {net top_x top_width x width junction served} $trunks {
         continue
     }
 
+    # The stack stays on its node plate where the trunk overhangs it (p0 and n0), so its Metal1
+    # keeps 0.7 um from the supply plate of the next column (M1.f: 0.6 um beside a line wider
+    # than 10 um over a run of more than 10 um).
     set top_right [expr {$top_x + $top_width}]
-    stack 4 [expr {$top_x + 0.2}] $y1 [expr {$top_right - 0.2}] $y2
-    via 4 [expr {$top_x + 0.2}] $y1 [expr {$top_right - 0.2}] $y2
+    lassign [plate_under $side $junction [expr {($top_x + $top_right) / 2}]] plate_left plate_right
+    set left [expr {max($top_x, $plate_left)}]
+    set right [expr {min($top_right, $plate_right)}]
+    stack 4 [expr {$left + 0.2}] $y1 [expr {$right - 0.2}] $y2
+    via 4 [expr {$left + 0.2}] $y1 [expr {$right - 0.2}] $y2
     rect metal6 $top_x $reach $top_right [expr {$y2 + 0.1}]
-    rect via5 [expr {$top_x + 0.32}] [expr {$y1 + 0.1}] [expr {$top_right - 0.32}] [expr {$y2 - 0.1}]
+    rect via5 [expr {$left + 0.32}] [expr {$y1 + 0.1}] [expr {$right - 0.32}] [expr {$y2 - 0.1}]
 }
 
-# TopMetal straps of the supply return, clear of the trunk band where the collector trunks run on TopMetal1
+# TopMetal straps of the supply return, clear of the trunk band where the collector trunks run on
+# TopMetal1. On TopMetal2 the two pairs 2.2 um apart give up 1.4 um each, so they keep 5 um apart
+# (TM2.bR: 5 um beside a line wider than 5 um over a run of more than 50 um).
 set return_straps {40.0 68.8 71.0 94.6 111.4 128.8 145.6 169.8 172.0 201.5}
+set return_straps_top {40.0 67.4 72.4 94.6 111.4 128.8 145.6 168.4 173.4 201.5}
 
 for {set quad 0} {$quad < 5} {incr quad} {
     set y [expr {$quad_top - $quad * $quad_pitch}]
@@ -344,7 +385,7 @@ for {set quad 0} {$quad < 5} {incr quad} {
     via 1 $left [expr {$y - 67}] [expr {$left + 3}] [expr {$y - 64.5}]
     via 1 [expr {$right - 3}] [expr {$y - 67}] $right [expr {$y - 64.5}]
     for {set tail 0} {$tail < 4} {incr tail} {
-        set strip [expr {$y - 10 - 14 * $tail - 11.2}]
+        set strip [expr {$y - 10 - 14 * $tail - 11.0}]
         via 1 $left $strip [expr {$left + 3}] [expr {$strip + 1.6}]
         via 1 [expr {$right - 3}] $strip $right [expr {$strip + 1.6}]
     }
@@ -414,8 +455,9 @@ for {set quad 0} {$quad < 5} {incr quad} {
             port_label ${instance}_foot${column}_[expr {$tail + 1}] metal1 \
                 [expr {$xt + 8}] [expr {$yt - 3.5}] [expr {$xt + 10}] [expr {$yt - 2.5}]
 
-            # rppd foot to a supply strip across the quad
-            rect metal1 $left [expr {$yt - 11.2}] $right [expr {$yr - 0.13}]
+            # rppd foot to a supply strip across the quad, 0.3 um above the collector plate of the
+            # next tail (M1.e: 0.22 um beside a line wider than 0.3 um over a run of more than 1 um)
+            rect metal1 $left [expr {$yt - 11.1}] $right [expr {$yr - 0.13}]
         }
     }
 
@@ -502,11 +544,10 @@ foreach {net top_x top_width x width junction served} $trunks {
 }
 
 # supply return straps on TopMetal1 and TopMetal2 over the quads
-foreach {x1 x2} $return_straps {
-    foreach layer {metal6 metal7} {
-        rect $layer $x1 $lowest $x2 [expr {$quad_top + 14.0}]
-    }
-    rect via6 [expr {$x1 + 0.6}] [expr {$lowest + 0.6}] [expr {$x2 - 0.6}] [expr {$quad_top + 13.4}]
+foreach {x1 x2} $return_straps {x3 x4} $return_straps_top {
+    rect metal6 $x1 $lowest $x2 [expr {$quad_top + 14.0}]
+    rect metal7 $x3 $lowest $x4 [expr {$quad_top + 14.0}]
+    rect via6 [expr {$x3 + 0.6}] [expr {$lowest + 0.6}] [expr {$x4 - 0.6}] [expr {$quad_top + 13.4}]
 }
 
 # bias straps run through every quad, supply edges join the rails
