@@ -251,10 +251,11 @@ recommended rule). The core keeps them in three places:
 
 The sign-off command runs the kit's KLayout deck, which does not report these three rules. It measures a
 line's wide part against the whole layer with KLayout's shielding on, and the line's own edges lie on those of
-its wide part. In scratch runs on a core that broke all three, the deck's form of the check found nothing and
-the same check with shielding off found 60 M1.e, 2 M1.f and 5 TM2.bR places. The latter finds none on the present
-core, and none for the wide-line rules of Metal2 to Metal5 (Mn.e and Mn.f) on the core or the retiming slice.
-That scratch check is kept outside the project, and CI does not run it.
+its wide part. In scratch runs on the drawn GDS (not the extraction) of commit 92bd521, the deck's form of the
+check found nothing and the same check with shielding off found 60 M1.e, 2 M1.f and 5 TM2.bR places. On the drawn
+GDS of the commit that added this section, the latter finds none, and none for the wide-line rules of Metal2 to
+Metal5 (Mn.e and Mn.f) on the core or the retiming slice. That scratch check is kept outside the project, and CI
+does not run it.
 
 Ladder and emitter wiring resistance
 ------------------------------------

@@ -277,14 +277,12 @@ foreach {net top_x top_width x width junction served} $trunks {
             [bridge_span $side $index] $layer [expr {$bus_bottom + 0.2}] [expr {$bus_bottom + 8.0}]
     }
     lappend repaint $notch_span metal5 [expr {$notch_bottom + 0.2}] [expr {$farm_top + 0.1}]
-    foreach {span layers y1 y2} $repaint {
+    foreach {span layer y1 y2} $repaint {
         set left [expr {max([lindex $span 0], $margin_left)}]
         set right [expr {min([lindex $span 1], $margin_right)}]
         set top [expr {min($y2, $margin_top)}]
         if {$left >= $right || $y1 >= $top} continue
-        foreach layer $layers {
-            rect $layer $left $y1 $right $top
-        }
+        rect $layer $left $y1 $right $top
     }
     lappend clearings $clear_left $clear_right $clear_top
 }
